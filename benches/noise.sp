@@ -1,0 +1,33 @@
+Output noise at 321.3 pF, integrator frozen in phi2, no credit for the reset
+.include board.spice
+.include sensor.spice
+.include dc_path.spice
+.include ../cells/channel.spice
+.include mim_scale.spice
+
+.param csens=321.3p clk_hi=0 clk_lo=0
+.option gmin=1e-15
+
+xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
++ vb vexh vexl vrh vrl sdrv sin vout channel
+
+.control
+set num_threads=1
+
+* taken at the full scale of 321.3 pF
+let level = vb_level + 1.0296/k_plate
+alterparam vlevel=$&level
+reset
+op
+let off_level = abs(v(vout) - level)
+print level off_level
+if off_level < 0.05
+  noise v(vout) vb_src dec 20 10 25k
+  setplot noise2
+  let vout_mv = 1000*onoise_total
+  print vout_mv
+else
+  echo "VOUT sits off its level, so no noise figure is printed"
+end
+.endc
+.end

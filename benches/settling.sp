@@ -1,0 +1,39 @@
+Channel settling at full scale, each phase against a stretched one
+.include board.spice
+.include sensor.spice
+.include ../cells/channel.spice
+.include mim_scale.spice
+
+.param csens=321.3p
+.option gmin=1e-15
+
+xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
++ vb vexh vexl vrh vrl sdrv sin vout channel
+
+.control
+set num_threads=1
+
+* 50 KHZ
+* The second reset starts from full scale, so both phase ends see the whole step.
+reset
+save v(vout)
+tran 10n 40.02u 0 20n
+meas tran rst_end find v(vout) at=29.99u
+meas tran int_end find v(vout) at=39.99u
+set rst_end_value = "$&rst_end"
+set int_end_value = "$&int_end"
+
+* STRETCHED PHASES, FIVE TIMES LONGER
+alterparam tper=100u
+reset
+save v(vout)
+tran 50n 200.02u 0 50n
+meas tran rst_settled find v(vout) at=149.99u
+meas tran int_settled find v(vout) at=199.99u
+
+let step = abs(int_settled - rst_settled)
+let rst_pct = 100*abs($rst_end_value - rst_settled)/step
+let int_pct = 100*abs($int_end_value - int_settled)/step
+print step rst_pct int_pct
+.endc
+.end

@@ -1,0 +1,54 @@
+Bias start-up after a supply ramp
+.param tramp=1e-6
+
+* RAMPED COPY
+vramp ramp 0 pwl(0 0 {tramp} {vdd})
+rramp ramp vdda 50
+xdut vdda 0 iopa bias
+vsense iopa load 0
+xload load load vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FORCED-ON REFERENCE COPY
+* The bench current pulls the core's PMOS gate for the first 2 us, so this copy conducts
+* whatever its own start-up does. Its final current is the reference.
+vfixed fixed 0 {vdd}
+rfixed fixed vddref 50
+xref vddref 0 ioparef bias
+vsenseref ioparef loadref 0
+xloadref loadref loadref vddref vddref sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iforce xref.pg 0 pwl(0 20u 2u 20u 2.1u 0)
+
+* RAMP LENGTH, READ BACK BY THE CONTROL SECTION
+vtramp tramp_node 0 {tramp}
+rtramp tramp_node 0 1meg
+
+.control
+set num_threads=1
+tran 10n 160u 0 20n
+
+let iramp = -i(vsense)
+let iref = -i(vsenseref)
+meas tran tramp_s find v(tramp_node) at=1u
+meas tran i_ref find iref at=160u
+meas tran i_end find iramp at=160u
+let i_ref_ua = i_ref*1e6
+let i_end_ua = i_end*1e6
+print i_ref_ua
+print i_end_ua
+
+* Sentinel first, because a failed meas leaves the vector as it was.
+let error = abs(iramp - i_ref)/i_ref
+let t_settle = -1
+meas tran t_settle when error=0.01 cross=last
+let error_end = abs(i_end - i_ref)/i_ref
+if (t_settle > 0) and (error_end < 0.01)
+  let time_us = (t_settle - tramp_s)*1e6
+  if time_us < 0
+    let time_us = 0
+  end
+  print time_us
+else
+  echo "ramped copy never settled within 1% of the forced-on current"
+end
+.endc
+.end

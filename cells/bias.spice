@@ -1,0 +1,40 @@
+.subckt bias VDDA VSS IOPA
+
+* PMOS MIRROR
+xmp1 nb pg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ lvt for headroom at ss, gm/ID 10
+xmp2 pg pg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as mp1
+
+* REFERENCE SIDE, 3 UNITS
+xmn1a nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, gm/ID 16, long L for output resistance
+xmn1b nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn1c nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DEGENERATED SIDE, 12 UNITS
+xmn2a pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 4
+xmn2b pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2c pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2d pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2e pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2f pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2g pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2h pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2i pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2j pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2k pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2l pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DEGENERATION
+xrs rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.5 $ sets gm of the reference side
+
+* OUTPUT, 2 UNITS
+xmn3a IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2/3 of the reference, 10 uA
+xmn3b IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* START-UP
+* The kick is coupled from the supply ramp, so the start-up draws no static current.
+* xmsd holds su low once the core conducts.
+xcsu su VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF of kick charge
+xmsd su nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only discharges su
+xmsk pg su VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick device
+
+.ends bias

@@ -1,0 +1,45 @@
+.subckt comparator INP INN STROBE OUT VDDA VSS
+
+* STROBE INVERTER
+xmpck clkb STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives tail and resets
+xmnck clkb STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TAIL AND INPUT PAIR
+xmtail tail clkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard Vt to keep leakage low
+xmin1 sn INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ lvt for overdrive at ss, area for offset
+xmin2 sp INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same as min1
+
+* REGENERATIVE PAIRS
+* dp rises when INP > INN.
+xmcp1 dn dp sn VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt, turns on early in the stack
+xmcp2 dp dn sp VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmcn1 dn dp VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ latch gain
+xmcn2 dp dn VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* PRECHARGE TO VSS
+xmrs1 dn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ minimum load on the latch
+xmrs2 dp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs3 sn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrs4 sp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BUFFERS
+xmpbn dnb dn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal loads on dp and dn
+xmnbn dnb dn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpbp dpb dp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnbp dpb dp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SR LATCH, HOLDS WHILE BOTH INPUTS ARE HIGH
+xmpq1 q dpb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2
+xmpq2 q qb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnq1 q dpb nq VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnq2 nq qb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpqb1 qb dnb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2
+xmpqb2 qb q VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnqb1 qb dnb nqb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnqb2 nqb q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT
+xmpo OUT qb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a flip-flop D input
+xmno OUT qb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends comparator

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Packages that the build and the tests use beyond the machine's EDA tools.
+set -euo pipefail
+
+missing=()
+for tool in make patch rsync; do
+  command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if ((${#missing[@]})); then
+  apt-get update -q
+  apt-get install -y -q "${missing[@]}"
+fi
+
+python3 -m pip install -q --disable-pip-version-check pytest
+
+for tool in ngspice yosys iverilog signoff; do
+  command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH" >&2; exit 1; }
+done
