@@ -17,12 +17,13 @@ set num_threads=1
 * Two periods each, VOUT read at the end of the second integration phase.
 foreach point 0 1 2 3 4 5 6
   let value = 63.9e-12 + $point*42.9e-12
-  alterparam csens=$&value
+  set value = "$&value"
+  alterparam csens=$value
   reset
   save v(vout)
   tran 10n 40.02u 0 20n
   meas tran vout_end find v(vout) at=39.99u
-  echo "csens_$point = $&value"
+  echo "csens_$point = $value"
   echo "vout_$point = $&vout_end"
 end
 .endc
