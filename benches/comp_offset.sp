@@ -56,10 +56,15 @@ alterparam vsecond = $&step_high
 reset
 tran 0.1n 2.2u 0 2n
 meas tran out_first find v(out) at=1.4u
-meas tran t_decide trig v(strobe) val=0.9 rise=2 targ v(out) val=0.9 rise=1 td=1.45u
-if out_first < 0.9
+meas tran out_second find v(out) at=2.15u
+
+* The edge is timed only once both levels show it exists, so its measure cannot fail.
+if (out_first < 0.9) and (out_second > 0.9)
+  meas tran t_decide trig v(strobe) val=0.9 rise=2 targ v(out) val=0.9 rise=1 td=1.45u
   let t_decide_ns = t_decide*1e9
   print t_decide_ns
+else
+  echo "no low-to-high decision, no decision time"
 end
 .endc
 .end

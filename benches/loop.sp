@@ -23,17 +23,18 @@ set num_threads=1
 * LEVELS
 * In reset the follower holds VOUT at VB. Frozen in integration, the loop is also
 * taken at the corner's full scale of 321.3 pF with the cancelling code.
+* Levels travel in set variables because every analysis opens a new plot.
 let fs_level = vb_level + 1.0296/k_plate
 set fs_value = "$&fs_level"
-foreach which 0 1
-  let full = $which
-  if (full = 0) | (frozen_reset = 0)
-    let level = vb_level + full*($fs_value - vb_level)
-    alterparam vlevel=$&level
+set base_value = "$&vb_level"
+set reset_value = "$&frozen_reset"
+foreach level_value $base_value $fs_value
+  if ($level_value = $base_value) | ($reset_value = 0)
+    alterparam vlevel=$level_value
     reset
     op
-    let off_level = abs(v(vout) - level)
-    print level off_level
+    let off_level = abs(v(vout) - $level_value)
+    print off_level
     if off_level < 0.05
 
       * voltage and current injection
@@ -51,7 +52,7 @@ foreach which 0 1
       meas ac f_unity when tloop_mag=1 fall=1
       meas ac phase_unity find tloop_phase at=f_unity
       let pm_deg = 180 + phase_unity
-      print pm_deg
+      print f_unity pm_deg
     else
       echo "VOUT sits off its level, so no loop figure is printed"
     end

@@ -15,13 +15,19 @@ xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2
 set num_threads=1
 
 * taken at the full scale of 321.3 pF
+* Vectors do not survive reset, so the level is carried in a variable.
 let level = vb_level + 1.0296/k_plate
-alterparam vlevel=$&level
+set level_value = "$&level"
+alterparam vlevel=$level_value
 reset
 op
-let off_level = abs(v(vout) - level)
-print level off_level
+let off_level = abs(v(vout) - $level_value)
+echo "level = $level_value"
+print off_level
 if off_level < 0.05
+  * .noise needs an AC value on its input source, or it stops with a misleading
+  * convergence message.
+  alter vb_src ac = 1
   noise v(vout) vb_src dec 20 10 25k
   setplot noise2
   let vout_mv = 1000*onoise_total

@@ -80,9 +80,12 @@ if error_ol < 0.05 and error_hold < 0.05 and error_rst < 0.05
   * VOLTAGE INJECTION
   ac dec 20 0.1 1e9
   let gain_ol = v(out_a)/(v(inp_a) - v(inn_a))
+  let gain_first = v(xa.stage1)/(v(inp_a) - v(inn_a))
   let gm6 = mag(i(vmeter)/v(xc.stage1))
   let tv = -v(out_b)/v(probe_b)
+  set voltage_plot = $curplot
   meas ac gain_db find vdb(gain_ol) at=0.1
+  meas ac gain1_db find vdb(gain_first) at=0.1
   meas ac gbw_hz when vdb(gain_ol)=0 fall=1
   meas ac gm6_s find gm6 at=10
   let gm6_ms = gm6_s*1e3
@@ -95,8 +98,7 @@ if error_ol < 0.05 and error_hold < 0.05 and error_rst < 0.05
   ac dec 20 0.1 1e9
   let iload = -i(vprobe)
   let ti = (1 - iload)/iload
-  let tv = ac1.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
   meas ac ugf_reset_hz when loop_db=0 fall=1

@@ -1,21 +1,27 @@
 Bias start-up after a supply ramp
 .param tramp=1e-6
 
+* Trapezoidal integration rings on the mirror nodes after the ramp's corner and reads as a
+* few per cent of output current, so gear is used.
+.option method=gear
+
 * RAMPED COPY
 vramp ramp 0 pwl(0 0 {tramp} {vdd})
 rramp ramp vdda 50
 xdut vdda 0 iopa bias
 vsense iopa load 0
-xload load load vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_iopa load 0 20f
+xload load load vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the op-amp's bias diode
 
 * FORCED-ON REFERENCE COPY
-* The bench current pulls the core's PMOS gate for the first 2 us, so this copy conducts
-* whatever its own start-up does. Its final current is the reference.
+* A bench current pulls the core's PMOS gate down for the first 2 us, so this copy conducts
+* whether or not its own start-up works. Its final current is the reference.
 vfixed fixed 0 {vdd}
 rfixed fixed vddref 50
 xref vddref 0 ioparef bias
 vsenseref ioparef loadref 0
-xloadref loadref loadref vddref vddref sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ioparef loadref 0 20f
+xloadref loadref loadref vddref vddref sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iforce xref.pg 0 pwl(0 20u 2u 20u 2.1u 0)
 
 * RAMP LENGTH, READ BACK BY THE CONTROL SECTION
@@ -36,12 +42,24 @@ let i_end_ua = i_end*1e6
 print i_ref_ua
 print i_end_ua
 
-* Sentinel first, because a failed meas leaves the vector as it was.
-let error = abs(iramp - i_ref)/i_ref
-let t_settle = -1
-meas tran t_settle when error=0.01 cross=last
-let error_end = abs(i_end - i_ref)/i_ref
-if (t_settle > 0) and (error_end < 0.01)
+* SETTLING TIME
+* The forced copy must carry at least 5 uA (10 uA by design), so that a dead reference cannot
+* be matched by a dead ramped copy. The crossing is measured only when the ramped copy ends
+* within 1 %, because it starts at zero current and so must then cross, and its measure
+* cannot fail and leave a stale value.
+let settled = 0
+let i_ref_min = 5e-6
+if i_ref > i_ref_min
+  let error_end = abs(i_end - i_ref)/i_ref
+  if error_end < 0.01
+    let error = abs(iramp - i_ref)/i_ref
+    meas tran t_settle when error=0.01 cross=last
+    let settled = 1
+  end
+else
+  echo "forced-on copy carries no current, no reference"
+end
+if settled > 0
   let time_us = (t_settle - tramp_s)*1e6
   if time_us < 0
     let time_us = 0

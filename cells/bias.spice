@@ -31,10 +31,11 @@ xmn3a IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 
 xmn3b IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * START-UP
-* The kick is coupled from the supply ramp, so the start-up draws no static current.
-* xmsd holds su low once the core conducts.
-xcsu su VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF of kick charge
-xmsd su nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only discharges su
+* The pull-up holds su high while the core is off, so xmsk pulls the mirror gate down from any
+* operating point, ramped or not. Once nb conducts, xmsd holds su low and xmsk is off.
+xmspa su_mid VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ weak pull-up, two in series for under 1 uA
+xmspb su VSS su_mid VDDA sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as xmspa
+xmsd su nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks many times the pull-up's current at nb
 xmsk pg su VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick device
 
 .ends bias

@@ -5,9 +5,11 @@ xmpck clkb STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 p
 xmnck clkb STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL AND INPUT PAIR
+* The pair is standard Vt. At 0.35 V an lvt pair runs near 1 V of overdrive, so it integrates
+* little before the latch fires and the latch PMOS offset reaches the input almost unscaled.
 xmtail tail clkb VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard Vt to keep leakage low
-xmin1 sn INP tail VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ lvt for overdrive at ss, area for offset
-xmin2 sp INN tail VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same as min1
+xmin1 sn INP tail VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ standard Vt for gm/ID, 0.85 mV of Vt sigma
+xmin2 sp INN tail VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same as min1
 
 * REGENERATIVE PAIRS
 * dp rises when INP > INN.

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Wall time of each bench in a signoff output folder, from its run folders' file times."""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def run_seconds(run):
+    """Seconds from the deck's writing to the log's last write, for one run folder."""
+    deck, log = run / "run.sp", run / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise ValueError(f"{run.name}: {path.name} is missing")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{run.name}: run.log is older than run.sp")
+    return seconds
+
+
+def bench_times(out):
+    """{bench: (runs, total seconds, longest seconds)} over out/spec/BENCH/RUN."""
+    spec = Path(out) / "spec"
+    if not spec.is_dir():
+        raise ValueError(f"{spec} is not a folder")
+    found = defaultdict(list)
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+            found[bench.name].append(run_seconds(run))
+    if not found:
+        raise ValueError(f"{spec} holds no runs")
+    return {name: (len(times), sum(times), max(times)) for name, times in found.items()}
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: bench_times.py SIGNOFF_OUT_FOLDER")
+    try:
+        times = bench_times(argv[1])
+    except (OSError, ValueError) as error:
+        sys.exit(f"bench_times.py: {error}")
+    print(f"{'bench':<14} {'runs':>5} {'total s':>9} {'longest s':>10}")
+    for name, (runs, total, longest) in sorted(times.items(), key=lambda item: -item[1][1]):
+        print(f"{name:<14} {runs:>5} {total:>9.0f} {longest:>10.0f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,24 @@
+# Design failures
+
+Each failure met while building the channel, with its cause and the fix taken. Figures are
+from the schematic unless a line says otherwise.
+
+## Benches
+
+- **Transfer sweep lost its sensor value.** The first transfer run stopped with
+  "&value: no such variable" after the first sensor step. A `let` vector belongs to the current
+  plot, and `reset` and every `tran` open a new one, so the value was gone when it was echoed.
+  The sweep value is now copied into a shell variable (`set value = "$&value"`) before the
+  reset.
+- **Noise bench lost its level.** The same cause stopped the noise bench at its operating-point
+  guard ("vector level is not available"). The level is now carried in a shell variable too.
+- **Noise analysis stopped with a convergence message.** ngspice 45 printed "Too many
+  iterations without convergence" for `.noise` although `op` and `ac` converged on the same
+  circuit. The real cause was the warning just before it: the input source `vb_src` had no AC
+  value, and ngspice maps that refusal to the wrong message. The bench now gives the source
+  `ac 1` before the analysis.
+- **Noise figure far too low through the 1 Tohm path.** With two 1 Tohm resistors as the
+  bench-only DC path, picoampere leakage moved VOUT 25 mV off its level and the noise run
+  reported 0.3 uV rms, far below the first stage's thermal noise. The path is now 2 Gohm, and
+  VOUT sits within 0.2 mV of its level. The op-amp was resized between the two runs, so the
+  low figure is not shown to come from the path alone.
