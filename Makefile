@@ -6,9 +6,9 @@ export TMPDIR ?= /tmp
 
 SAR_NETLIST := build/sar/sar.spice
 
-.PHONY: all setup sar gmid transfer test check signoff pending crossings clean
+.PHONY: all setup sar sar-tb gmid transfer test check signoff pending crossings clean
 
-all: sar
+all: sar gmid
 
 # BUILD
 sar: $(SAR_NETLIST)
@@ -18,7 +18,14 @@ $(SAR_NETLIST): rtl/sar.sv rtl/sar.tcl
 	yosys -q -c rtl/sar.tcl
 
 gmid:
-	$(PYTHON) char/gmid.py char/out
+	$(PYTHON) char/gmid.py build/gmid
+
+# LOGIC BENCH
+# Icarus run of the self-checking SAR bench; it prints failures and x_outputs.
+sar-tb:
+	mkdir -p build/sar
+	iverilog -g2012 -o build/sar/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
+	vvp -n build/sar/sar_tb.vvp
 
 # SETUP
 setup:

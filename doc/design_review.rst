@@ -46,9 +46,10 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
      - With phi2 frozen INN has no DC path, so about 1 pA of leakage sets VOUT and the
        amplifier rails. A loop or noise bench would then measure a railed amplifier.
      - serious
-     - The loop, noise and rz benches add a bench-only path of two 1 Tohm resistors that sets
-       VOUT to the level under test, and print no figure unless the operating point of VOUT
-       is within 50 mV of it.
+     - The loop, noise and rz benches add a bench-only path of two resistors that sets VOUT
+       to the level under test, and print no figure unless the operating point of VOUT is
+       within 50 mV of it. The resistors are 2 Gohm, not the planned 1 Tohm, because the off
+       reset switch leaks about 9 pA at ff and 85 C.
      - ``loop.pm_deg``, ``noise.vout_mv`` and ``rz.rz_gm2``, each behind its guard
    * - DR5
      - A comparator strobed after phi2 sees VOUT already reset, so every decision follows its
