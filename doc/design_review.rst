@@ -86,9 +86,12 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
        value, it is "within 1 %" at once and passes the 20 us row.
      - serious
      - The start-up bench takes its reference from a second copy of the bias in the same run,
-       held on by a bench current that is then released. It prints no time when the ramped
-       copy never reaches 1 % of that current.
-     - ``startup.time_us``; the planted fault ``no_startup.patch``, which must fail it
+       held on by a bench current that is then released, and prints no time when the ramped
+       copy never comes within 1 % of that current. The start-up itself is static, so it also
+       acts when the supply is already up and an operating point lands at zero current.
+     - ``startup.time_us``; the planted fault ``no_startup.patch``, which removes the start-up
+       pull-down and fails the row at tt and ss (at ff and 85 C leakage alone starts the core
+       within 20 us)
    * - R2
      - Slope and output settling are bound on extracted transistors, but the planned extracted
        configurations hold only phase margin, start-up and the switches' own settling. Layout
@@ -101,7 +104,10 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
      - Normalising by a replica of Ci's own plate hides a wrongly sized Ci, because the replica
        carries the same error.
      - serious
-     - k is the replica's capacitance at the corner divided by its capacitance at tt, computed
-       from the drawn size with the kit's typical density and edge bias, so k is 1 at tt and a
-       sizing error stays in the figures.
-     - ``transfer.slope_mv_per_pf`` and ``vout_fs_norm_v`` (``benches/mim_scale.spice``)
+     - k is the replica's capacitance at the corner divided by its capacitance at tt (5.000 pF,
+       typed into the bench), so k is 1 at tt. The replica is drawn in the bench at the
+       intended plate size, not taken from Ci's instances, so a sizing error in Ci stays in
+       the figures.
+     - ``transfer.slope_mv_per_pf`` and ``vout_fs_norm_v`` (``benches/mim_scale.spice``); the
+       planted fault ``ci_oversize.patch``, which draws Ci 10 % large and must fail the slope
+       row

@@ -9,13 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import bench_times  # noqa: E402
 
 
-def make_run(root, bench, run, start, end):
+def make_run(root, bench, run, start, end, name="run"):
     folder = root / "spec" / bench / run
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("deck\n")
-    (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / f"{name}.log").write_text("log\n")
+    os.utime(folder / f"{name}.log.cmd", (start, start))
+    os.utime(folder / f"{name}.log", (end, end))
 
 
 # KNOWN ANSWERS
@@ -27,6 +27,15 @@ def test_totals_and_longest(tmp_path):
     times = bench_times.bench_times(tmp_path)
     assert times["transfer"] == (2, pytest.approx(390), pytest.approx(240))
     assert times["loop"] == (1, pytest.approx(12), pytest.approx(12))
+
+
+def test_command_bench_and_post_script(tmp_path):
+    make_run(tmp_path, "sar_tb", "tt", 500, 501, name="command")
+    make_run(tmp_path, "transfer", "tt", 1000, 1200)
+    make_run(tmp_path, "transfer", "tt", 1200, 1203, name="post")
+    times = bench_times.bench_times(tmp_path)
+    assert times["sar_tb"] == (1, pytest.approx(1), pytest.approx(1))
+    assert times["transfer"] == (1, pytest.approx(203), pytest.approx(203))
 
 
 @pytest.mark.parametrize("first, second", [(30, 70), (70, 30)])
@@ -53,6 +62,13 @@ def test_run_without_log_fails(tmp_path):
     make_run(tmp_path, "noise", "tt", 0, 5)
     (tmp_path / "spec" / "noise" / "tt" / "run.log").unlink()
     with pytest.raises(ValueError, match="run.log is missing"):
+        bench_times.bench_times(tmp_path)
+
+
+def test_run_without_command_file_fails(tmp_path):
+    make_run(tmp_path, "noise", "tt", 0, 5)
+    (tmp_path / "spec" / "noise" / "tt" / "run.log.cmd").unlink()
+    with pytest.raises(ValueError, match="no command file"):
         bench_times.bench_times(tmp_path)
 
 

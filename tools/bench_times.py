@@ -7,14 +7,23 @@ from pathlib import Path
 
 
 def run_seconds(run):
-    """Seconds from the deck's writing to the log's last write, for one run folder."""
-    deck, log = run / "run.sp", run / "run.log"
-    for path in (deck, log):
-        if not path.is_file():
-            raise ValueError(f"{run.name}: {path.name} is missing")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    """Seconds from the first command line's writing to the last log's last write, for one run folder.
+
+    Each simulation or command leaves NAME.log.cmd when it starts and NAME.log as it runs.
+    """
+    commands = sorted(run.glob("*.log.cmd"))
+    if not commands:
+        raise ValueError(f"{run.name}: no command file (*.log.cmd)")
+    starts, ends = [], []
+    for command in commands:
+        log = command.with_suffix("")
+        if not log.is_file():
+            raise ValueError(f"{run.name}: {log.name} is missing")
+        starts.append(command.stat().st_mtime)
+        ends.append(log.stat().st_mtime)
+    seconds = max(ends) - min(starts)
     if seconds < 0:
-        raise ValueError(f"{run.name}: run.log is older than run.sp")
+        raise ValueError(f"{run.name}: the logs are older than their command files")
     return seconds
 
 

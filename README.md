@@ -82,8 +82,14 @@ them at every corner and prints what is still open from signoff/pending.
 | supply_current | at most 1.2 mA | 0.868 | | | supply |
 | comparator_offset, sigma of 30 | reported (budget 4 mV) | 1.27 | | | comp_offset |
 | opamp_gain (own stretch row) | at least 80 dB | 110.4 | 90.1 | 103.5 | gain_sweep |
+| residual, worst of samples | at most 20 mV | 3.98 | 3.02 | 7.71 | trim |
+| untrimmed (code 16) | reported | 3.5 to 4.0 | 39.7 to 42.1 | -31.5 to -29.1 | trim |
+| logic_bench, failures | 0 | 0 | | | sar_tb |
+| logic_reset, unknown outputs | 0 | 0 | | | sar_tb |
 
-RESIDUAL_ROW
+The trim figures come from 2 mismatch samples at tt and 8 each at ss and ff. The search found
+code 16 at tt, 26 or 27 at ss and 7 or 8 at ff. The comparator decides in at most 6.7 ns at ss
+(a block deck outside the sign-off), against 10 ns.
 
 The ss and ff transfer and settling figures were taken before the op-amp's last resizing,
 and the tt transfer figure after it. The sign-off run in CI takes all of them again.
@@ -94,7 +100,24 @@ One whole-channel clock period takes about 10 s of wall time at tt on one thread
 transfer run (14 periods) takes 2.5 to 3.7 minutes. CI prints each bench's wall time from
 its run folders (tools/bench_times.py).
 
-BENCH_TIMES
+Wall times of single `signoff sim` runs on this machine, one ngspice thread each:
+
+| Bench | Runs per corner | Wall time per run |
+|---|---|---|
+| transfer | 1 | 150 to 225 s |
+| trim | 8 samples | 165 to 255 s |
+| settling | 1 | 60 to 80 s |
+| supply | 1 | 60 s |
+| noise | 1 | 40 s |
+| loop | 4 cases | 15 to 25 s |
+| rz | 1 | 13 s |
+| comp_offset | 30 samples | 4 s |
+| startup | 2 ramps | 2 s |
+| gain_sweep | 1 | 1 s |
+| sar_tb | 1, no corners | under 1 s |
+
+The trim row's 24 runs are most of the sign-off's CPU time, about 75 of some 115 minutes, so
+the sign-off takes about 15 minutes on 8 cores.
 
 ## Use
 
