@@ -97,27 +97,28 @@ and the tt transfer figure after it. The sign-off run in CI takes all of them ag
 ## Bench times
 
 One whole-channel clock period takes about 10 s of wall time at tt on one thread, so a
-transfer run (14 periods) takes 2.5 to 3.7 minutes. CI prints each bench's wall time from
-its run folders (tools/bench_times.py).
+transfer run (14 periods) takes 2.5 to 3.7 minutes. CI prints each bench's wall time, read
+from the run folders by tools/bench_times.py.
 
-Wall times of single `signoff sim` runs on this machine, one ngspice thread each:
+The table gives the wall times that `.ci/run` printed on a clean clone of commit 2b99b9c,
+on 8 cores with one ngspice thread a run:
 
-| Bench | Runs per corner | Wall time per run |
-|---|---|---|
-| transfer | 1 | 150 to 225 s |
-| trim | 8 samples | 165 to 255 s |
-| settling | 1 | 60 to 80 s |
-| supply | 1 | 60 s |
-| noise | 1 | 40 s |
-| loop | 4 cases | 15 to 25 s |
-| rz | 1 | 13 s |
-| comp_offset | 30 samples | 4 s |
-| startup | 2 ramps | 2 s |
-| gain_sweep | 1 | 1 s |
-| sar_tb | 1, no corners | under 1 s |
+| Bench | Runs | Total s | Longest run s |
+|---|---|---|---|
+| trim | 24 (8 samples at 3 corners) | 3787 | 176 |
+| transfer | 3 | 505 | 177 |
+| settling | 3 | 188 | 68 |
+| loop | 12 | 184 | 36 |
+| comp_offset | 30 | 103 | 4 |
+| rz | 3 | 32 | 17 |
+| supply | 1 | 29 | 29 |
+| noise | 1 | 17 | 17 |
+| startup | 6 | 7 | 1 |
+| gain_sweep | 3 | 2 | 1 |
+| sar_tb | 1 | under 1 | under 1 |
 
-The trim row's 24 runs are most of the sign-off's CPU time, about 75 of some 115 minutes, so
-the sign-off takes about 15 minutes on 8 cores.
+The sign-off took 756 s, of which the planted faults took 133 s, and the whole CI job took
+16 minutes against an aim of 30. The trim row's 24 runs are most of the CPU time.
 
 ## Use
 

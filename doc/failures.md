@@ -17,6 +17,12 @@ from the schematic unless a line says otherwise.
   circuit. The real cause was the warning just before it: the input source `vb_src` had no AC
   value, and ngspice maps that refusal to the wrong message. The bench now gives the source
   `ac 1` before the analysis.
+- **Noise analysis reaches its operating point only by the transient fallback.** The `op`
+  run just before it converges by gmin stepping, with VOUT within 0.2 mV of its level, while
+  the operating point inside `.noise` fails gmin and source stepping on the same circuit. Running
+  `.noise` first, with a separate zero-volt input source, or with more iterations changed
+  nothing. The figure agrees within 0.03 % whichever analysis runs first (0.1258 mV rms), and
+  the sign-off run notes the fallback. This stays open.
 - **Noise figure far too low through the 1 Tohm path.** With two 1 Tohm resistors as the
   bench-only DC path, picoampere leakage moved VOUT 25 mV off its level and the noise run
   reported 0.3 uV rms, far below the first stage's thermal noise. The path is now 2 Gohm, and
