@@ -64,17 +64,20 @@ cell, so the benches include it.
 
 All figures below come from the schematic (transistor level, with junction areas and
 estimated wire loads) in ngspice 45 with the SKY130 models. Nothing is drawn or extracted
-yet. Each figure names the `signoff sim` run that made it. The sign-off run in CI repeats
-them at every corner and prints what is still open from signoff/pending.
+yet. Every figure is from the sign-off run that `.ci/run` made on a clean clone of commit
+2b99b9c, with the bench named in the last column. Where a row has mismatch samples, the
+worst of them is given.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3824 | 1.3812 | 1.3818 | transfer |
-| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9998 | 3.9996 | 3.9994 | transfer |
-| slope, raw | reported | 3.9998 | 4.511 | 3.573 | transfer |
-| inl | at most 0.2 % | 0.0020 | 0.0031 | 0.0027 | transfer |
-| settle_reset | at most 0.1 % | 0.0004 | 0.0001 | 0.00002 | settling |
-| settle_integrate | at most 0.1 % | 0.0018 | 0.0004 | 0.0034 | settling |
+| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3824 | 1.3813 | 1.3819 | transfer |
+| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9998 | 3.9997 | 3.9995 | transfer |
+| slope, raw | reported | 3.9998 | 4.5112 | 3.5734 | transfer |
+| inl | at most 0.2 % | 0.0020 | 0.0019 | 0.0041 | transfer |
+| residual, 8 samples | at most 20 mV | 8.21 | 3.02 | 7.71 | trim |
+| untrimmed (code 16), 8 samples | reported | 1.9 to 4.2 | 39.7 to 42.1 | -31.5 to -29.1 | trim |
+| settle_reset | at most 0.1 % | 0.00004 | 0.00008 | 0.0001 | settling |
+| settle_integrate | at most 0.1 % | 0.0020 | 0.0005 | 0.0048 | settling |
 | phase_margin, worst of four cases | at least 60 deg | 87.1 | 83.3 | 87.3 | loop |
 | rz_gm2 | at least 1 | 39.5 | 33.7 | 44.1 | rz |
 | startup, worst ramp | at most 20 us | 0.03 | 0.18 | 0.04 | startup |
@@ -82,17 +85,16 @@ them at every corner and prints what is still open from signoff/pending.
 | supply_current | at most 1.2 mA | 0.868 | | | supply |
 | comparator_offset, sigma of 30 | reported (budget 4 mV) | 1.27 | | | comp_offset |
 | opamp_gain (own stretch row) | at least 80 dB | 110.4 | 90.1 | 103.5 | gain_sweep |
-| residual, worst of samples | at most 20 mV | 3.98 | 3.02 | 7.71 | trim |
-| untrimmed (code 16) | reported | 3.5 to 4.0 | 39.7 to 42.1 | -31.5 to -29.1 | trim |
 | logic_bench, failures | 0 | 0 | | | sar_tb |
 | logic_reset, unknown outputs | 0 | 0 | | | sar_tb |
 
-The trim figures come from 2 mismatch samples at tt and 8 each at ss and ff. The search found
-code 16 at tt, 26 or 27 at ss and 7 or 8 at ff. The comparator decides in at most 6.7 ns at ss
-(a block deck outside the sign-off), against 10 ns.
+Both planted faults were caught in the same run. With the start-up pull-down removed the
+start-up bench prints no time at tt and ss. With Ci drawn 10 % large the normalised slope at
+tt falls to 3.635 mV/pF (a `signoff sim` run of transfer on a patched copy).
 
-The ss and ff transfer and settling figures were taken before the op-amp's last resizing,
-and the tt transfer figure after it. The sign-off run in CI takes all of them again.
+The noise figure is an estimate from `.noise` with the integrator frozen in phi2 and no
+credit for the reset, because ngspice has no periodic noise analysis. The comparator decides
+in at most 6.7 ns at ss (a block deck outside the sign-off), against 10 ns.
 
 ## Bench times
 
