@@ -6,9 +6,12 @@ export TMPDIR ?= /tmp
 
 SAR_NETLIST := build/sar/sar.spice
 
-.PHONY: all setup sar sar-tb gmid transfer test check signoff pending crossings clean
+.PHONY: all setup sar sar-tb gmid layout layout-png transfer test check signoff pending crossings clean
 
-all: sar gmid
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := opamp bias switches
+
+all: sar gmid layout
 
 # BUILD
 sar: $(SAR_NETLIST)
@@ -20,12 +23,31 @@ $(SAR_NETLIST): rtl/sar.sv rtl/sar.tcl
 gmid:
 	$(PYTHON) char/gmid.py build/gmid
 
+# LAYOUT
+# Each script runs in Magic from build/layout, where it writes CELL.gds.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl </dev/null
+
+# The committed pictures in doc/ are made by this target.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
+
 # LOGIC BENCH
-# Icarus run of the self-checking SAR bench; it prints failures and x_outputs.
+# Icarus run of the self-checking SAR bench; it prints failures and x_outputs. The sign-off's
+# sar_tb bench runs this target with SAR_TB_DIR set to its run folder.
+SAR_TB_DIR ?= build/sar
+
 sar-tb:
-	mkdir -p build/sar
-	iverilog -g2012 -o build/sar/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
-	vvp -n build/sar/sar_tb.vvp
+	mkdir -p $(SAR_TB_DIR)
+	iverilog -g2012 -o $(SAR_TB_DIR)/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
+	vvp -n $(SAR_TB_DIR)/sar_tb.vvp
 
 # SETUP
 setup:

@@ -2,7 +2,7 @@
 * Every level is a parameter, so that a bench can move it with alterparam and reset.
 .param vsup={vdd} vsupd={vddd}
 .param clk_hi={vsupd} clk_lo=0 tper=20u trst=5u
-.param trim_on=0 f0=0 f1=0 f2=0 f3=0 f4=0
+.param trim_on=0 trim_drop=0 f0=0 f1=0 f2=0 f3=0 f4=0
 
 * supplies
 vdda_src vdda_in 0 {vsup}
@@ -30,7 +30,9 @@ rclk clk_in clk 50
 * RST_N rises during the first reset phase, so a search starts on the first falling edge.
 vrst_src rst_in 0 pwl(0 0 {trst} 0 {trst+2n} {vsupd})
 rrst rst_in rst_n 50
-vtrim_src trim_in 0 {trim_on*vsupd}
+* With trim_drop = 1, TRIM falls for one period in the CLK-high half after the first decision.
+vtrim_src trim_in 0 pwl(0 {trim_on*vsupd} {4*tper+1u} {trim_on*vsupd} {4*tper+1.002u} {trim_on*(1-trim_drop)*vsupd}
++ {5*tper+1u} {trim_on*(1-trim_drop)*vsupd} {5*tper+1.002u} {trim_on*vsupd})
 rtrim trim_in trim 50
 vf0_src f0_in 0 {f0*vsupd}
 rf0 f0_in fuse0 50

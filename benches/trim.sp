@@ -2,6 +2,7 @@ Trim search at the trim supply and temperature, then the code held at the corner
 .include board.spice
 .include sensor.spice
 .include ../cells/channel.spice
+.include edge_steps.spice
 
 .param csens=63.9p
 .csparam trim_vdd_level={trim_vdd}
@@ -9,31 +10,11 @@ Trim search at the trim supply and temperature, then the code held at the corner
 .csparam vdd_level={vdd}
 .csparam vddd_level={vddd}
 .csparam vb_level={vb}
+.csparam drop={trim_drop}
 .option gmin=1e-15
 
 xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
 + vb vexh vexl vrh vrl sdrv sin vout channel
-
-* TIME STEP THROUGH THE CLOCK EDGES
-* Breakpoints every 20 ps from 0.4 to 2.4 ns into each 2 ns clock edge keep the time
-* step short while the SAR flip-flops switch. With steps of about 0.2 ns the solver
-* left a flip-flop in the wrong state and the search went astray.
-vstep step 0 pwl(
-+ 0 0 10u 0 10.00040u 0 10.00042u 1m 10.00044u 0 10.00046u 1m 10.00048u 0 10.00050u 1m
-+ 10.00052u 0 10.00054u 1m 10.00056u 0 10.00058u 1m 10.00060u 0 10.00062u 1m 10.00064u 0 10.00066u 1m
-+ 10.00068u 0 10.00070u 1m 10.00072u 0 10.00074u 1m 10.00076u 0 10.00078u 1m 10.00080u 0 10.00082u 1m
-+ 10.00084u 0 10.00086u 1m 10.00088u 0 10.00090u 1m 10.00092u 0 10.00094u 1m 10.00096u 0 10.00098u 1m
-+ 10.00100u 0 10.00102u 1m 10.00104u 0 10.00106u 1m 10.00108u 0 10.00110u 1m 10.00112u 0 10.00114u 1m
-+ 10.00116u 0 10.00118u 1m 10.00120u 0 10.00122u 1m 10.00124u 0 10.00126u 1m 10.00128u 0 10.00130u 1m
-+ 10.00132u 0 10.00134u 1m 10.00136u 0 10.00138u 1m 10.00140u 0 10.00142u 1m 10.00144u 0 10.00146u 1m
-+ 10.00148u 0 10.00150u 1m 10.00152u 0 10.00154u 1m 10.00156u 0 10.00158u 1m 10.00160u 0 10.00162u 1m
-+ 10.00164u 0 10.00166u 1m 10.00168u 0 10.00170u 1m 10.00172u 0 10.00174u 1m 10.00176u 0 10.00178u 1m
-+ 10.00180u 0 10.00182u 1m 10.00184u 0 10.00186u 1m 10.00188u 0 10.00190u 1m 10.00192u 0 10.00194u 1m
-+ 10.00196u 0 10.00198u 1m 10.00200u 0 10.00202u 1m 10.00204u 0 10.00206u 1m 10.00208u 0 10.00210u 1m
-+ 10.00212u 0 10.00214u 1m 10.00216u 0 10.00218u 1m 10.00220u 0 10.00222u 1m 10.00224u 0 10.00226u 1m
-+ 10.00228u 0 10.00230u 1m 10.00232u 0 10.00234u 1m 10.00236u 0 10.00238u 1m 10.00240u 0 20u 0
-+ ) r=10u
-rstep step 0 1k
 
 * TEMPERATURE PROBE
 * 1 kohm at 27 C with 1000 ppm/K, so each run reads back the temperature it really ran at.
@@ -44,32 +25,41 @@ rprobe probe 0 1k tc1=1e-3
 set num_threads=1
 
 * SEARCH AT TRIM CONDITIONS
-* RST_N rises at 5 us, the MSB is set on the falling edge at 10 us and the fifth
-* decision lands on the falling edge at 110 us. The temperature is set after reset
+* RST_N rises at 5 us and the synchroniser takes the falling edges at 10 and 30 us, so the
+* MSB is set at 50 us and the fifth decision lands at 150 us. With trim_drop = 1, TRIM is
+* low from 81 to 101 us, after the first decision, and the search starts again from the MSB
+* at 150 us, so its fifth decision lands at 250 us. The temperature is set after reset
 * because reset reloads the deck's own .temp.
+let search_end = 156u + drop*100u
+let first_decision = 70u + drop*100u
+set search_end_value = "$&search_end"
 alterparam vsup=$&trim_vdd_level
 alterparam vsupd=$&trim_vdd_level
 alterparam trim_on=1
 reset
 option temp=$&trim_temp_level
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vout) v(xchan.xcore.dec) i(vprobe)
-tran 10n 116u 0 20n
+tran 10n $search_end_value 0 20n
 
 let probe_search = 0
 meas tran probe_search find i(vprobe) at=1u
 let search_temp_c = 27 + (-1e-3 / probe_search - 1) * 1e3
+let t_code = search_end - 1u
 let code0_v = -1
 let code1_v = -1
 let code2_v = -1
 let code3_v = -1
 let code4_v = -1
 let done_v = -1
-meas tran code0_v find v(code0) at=115u
-meas tran code1_v find v(code1) at=115u
-meas tran code2_v find v(code2) at=115u
-meas tran code3_v find v(code3) at=115u
-meas tran code4_v find v(code4) at=115u
-meas tran done_v find v(done) at=115u
+meas tran code0_v find v(code0) at=$&t_code
+meas tran code1_v find v(code1) at=$&t_code
+meas tran code2_v find v(code2) at=$&t_code
+meas tran code3_v find v(code3) at=$&t_code
+meas tran code4_v find v(code4) at=$&t_code
+meas tran done_v find v(done) at=$&t_code
+let t_early = search_end - 16u
+let done_early = -1
+meas tran done_early find v(done) at=$&t_early
 let half = trim_vdd_level/2
 let bit0 = code0_v gt half
 let bit1 = code1_v gt half
@@ -87,16 +77,23 @@ if trim_done = 0
   let search_ok = 0
   echo "search: DONE did not rise"
 end
+
+* A search that DONE ended before its fifth decision's edge was not the one planned here,
+* for example one that resumed after TRIM fell.
+if done_early > half or done_early < -0.5
+  let search_ok = 0
+  echo "search: DONE was high, or unread, 10 us before the fifth decision"
+end
 if abs(search_temp_c - trim_temp_level) > 0.5
   let search_ok = 0
   echo "search: ran at $&search_temp_c C, not at the trim temperature"
 end
 
-* decision log
-let step = 1
-while step < 6
-  let t_vout = step * 20u - 10n
-  let t_dec = step * 20u + 9.9u
+* decision log of the last search
+let step = 0
+while step < 5
+  let t_vout = first_decision + step * 20u - 10.01u
+  let t_dec = first_decision + step * 20u - 0.1u
   let vout_step = -1
   let dec_step = -1
   meas tran vout_step find v(vout) at=$&t_vout

@@ -28,3 +28,21 @@ from the schematic unless a line says otherwise.
   reported 0.3 uV rms, far below the first stage's thermal noise. The path is now 2 Gohm, and
   VOUT sits within 0.2 mV of its level. The op-amp was resized between the two runs, so the
   low figure is not shown to come from the path alone.
+
+## Logic
+
+- **An interrupted search resumed.** With TRIM dropped for one period after a decision, the
+  first cut's search froze and then went on from its register, so its next decision came from
+  a period integrated with the FUSE code. In an RTL sweep of TRIM drops and RST_N pulses, 7 of
+  40 cases ended with DONE high on a wrong code, and in transistors at tt a held code 8 LSB off
+  left VOUT 28 mV below VB. A low TRIM now clears the search, so it starts again from the MSB
+  once TRIM is back, and DONE falls with TRIM. `sar_tb` sweeps those 40 cases and checks the
+  restart from the MSB, and the trim bench runs one interrupted search in transistors
+  (`residual_interrupted`).
+- **TRIM and RST_N reached the search flip-flops raw.** A TRIM edge inside a falling edge's
+  setup window could set the probe bit without the result bit, so a period was integrated
+  with code 0 and the MSB was never tried (about 43 mV off at ss, by the review's reading of the plan).
+  TRIM now passes two flip-flops on the falling edge, RST_N clears them, and the search, DONE
+  and the code select use the synchronised TRIM. `sar_tb` places TRIM and RST_N changes 1 ps
+  before, at, and 1 ps after a falling edge. The trim bench's search now ends at 150 us, two
+  periods later.
