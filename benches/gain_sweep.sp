@@ -1,10 +1,8 @@
 opamp DC gain against output level
+.include mim_scale.spice
 
 .param ibias=10u
 .param level=0.35
-.param c_plate_tt=5.000p
-.csparam c_plate_ref={c_plate_tt}
-.csparam base_level={vb}
 
 * SUPPLY AND REFERENCES
 vsupply supply 0 {vdd}
@@ -27,24 +25,17 @@ cdrive drive inn 1
 cint out inn 25p
 cwire out 0 1p
 
-* REPLICA OF A 5 PF PLATE OF CI
-xrep_plate rep_plate 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-vrep_plate rep_plate 0 dc 0 ac 1
-
 .control
 set num_threads=1
 
 * TOP OF THE SWEEP
 * Full scale of the corner from the plate's MIM scale, plus 30 mV.
-ac lin 1 1meg 1meg
-let k_plate = abs(imag(i(vrep_plate)))/(2*pi*1e6)/c_plate_ref
-let top_level = base_level + 1.0296/k_plate + 0.03
-print k_plate
+let top_level = vb_level + 1.0296/k_plate + 0.03
 
 * LEVEL SWEEP
 * Set variables carry the sweep because each analysis opens a new plot.
 set top = "$&top_level"
-set base = "$&base_level"
+set base = "$&vb_level"
 set steps = 12
 set k = 0
 set gain_min = 1000

@@ -4,6 +4,7 @@ Op-amp loop gain in the channel, phases frozen, Tian probe at the op-amp output
 .include dc_path.spice
 .include ../cells/channel.spice
 .include mim_scale.spice
+.include cancel_code.spice
 
 .param csens=321.3p inreset=1
 .param clk_hi={inreset*vsupd} clk_lo={inreset*vsupd}

@@ -1,4 +1,4 @@
-* MIM scale of the corner, and the reference code that cancels 63.9 pF
+* MIM scale of the corner
 * Replicas of the drawn plate and unit are measured in an AC run and divided by their tt
 * values (2 fF/um2 and 0.15 um of edge bias), so a sizing error stays in the figures.
 .param c_plate_tt=5.000p c_unit_tt=99.96f
@@ -17,19 +17,4 @@ let k_plate = abs(imag(i(vrep_plate)))/(2*pi*1e6)/c_plate_ref
 let k_unit = abs(imag(i(vrep_unit)))/(2*pi*1e6)/c_unit_ref
 print k_plate k_unit
 echo "vb_level = $&vb_level"
-
-let code = floor(63.9/k_unit - 48 + 0.5)
-let code = code*(code gt 0)
-let code = code - (code - 31)*(code gt 31)
-print code
-let bit4 = floor(code/16)
-let bit3 = floor((code - 16*bit4)/8)
-let bit2 = floor((code - 16*bit4 - 8*bit3)/4)
-let bit1 = floor((code - 16*bit4 - 8*bit3 - 4*bit2)/2)
-let bit0 = code - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
-alterparam f0=$&bit0
-alterparam f1=$&bit1
-alterparam f2=$&bit2
-alterparam f3=$&bit3
-alterparam f4=$&bit4
 .endc

@@ -4,6 +4,7 @@ Output noise at 321.3 pF, integrator frozen in phi2, no credit for the reset
 .include dc_path.spice
 .include ../cells/channel.spice
 .include mim_scale.spice
+.include cancel_code.spice
 
 .param csens=321.3p clk_hi=0 clk_lo=0
 .option gmin=1e-15

@@ -3,6 +3,7 @@ Channel settling at full scale, each phase against a stretched one
 .include sensor.spice
 .include ../cells/channel.spice
 .include mim_scale.spice
+.include cancel_code.spice
 
 .param csens=321.3p
 .option gmin=1e-15

@@ -3,6 +3,7 @@ Channel transfer over the sensor range
 .include sensor.spice
 .include ../cells/channel.spice
 .include mim_scale.spice
+.include cancel_code.spice
 
 .param csens=63.9p
 .option gmin=1e-15
