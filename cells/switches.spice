@@ -79,8 +79,9 @@ Xbd2n PHI2 bw2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 
 Xbd2p PHI2 bw2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ 2x for rise
 
 * RESET SWITCH
+* NMOS alone. Both sides sit at VB in reset, where a PMOS does not conduct, and a PMOS held
+* off by VDDA leaks nanoamperes from VOUT into INN near the top of the swing when hot.
 Xrstn INN PHI1 VOUT VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 12 ohm at 0.35 V at ss, limit 20
-Xrstp INN PHI1B VOUT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, injection balance only
 
 * SENSOR DRIVE
 Xdrhn SDRV PHI1 VEXH VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 32 ohm at 0.45 V at ss, limit 50
