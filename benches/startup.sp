@@ -37,10 +37,20 @@ let iref = -i(vsenseref)
 meas tran tramp_s find v(tramp_node) at=1u
 meas tran i_ref find iref at=160u
 meas tran i_end find iramp at=160u
+meas tran i_supply find i(vfixed) at=160u
 let i_ref_ua = i_ref*1e6
 let i_end_ua = i_end*1e6
 print i_ref_ua
 print i_end_ua
+
+* SUPPLY DRAW
+* The forced copy's supply carries the core's branches and, through the load diode, the output.
+* It is printed only when that copy conducts.
+let i_ref_min = 5e-6
+if i_ref > i_ref_min
+  let draw_ua = -i_supply*1e6
+  print draw_ua
+end
 
 * SETTLING TIME
 * The forced copy must carry at least 5 uA (10 uA by design), so that a dead reference cannot
@@ -48,7 +58,6 @@ print i_end_ua
 * within 1 %, because it starts at zero current and so must then cross, and its measure
 * cannot fail and leave a stale value.
 let settled = 0
-let i_ref_min = 5e-6
 if i_ref > i_ref_min
   let error_end = abs(i_end - i_ref)/i_ref
   if error_end < 0.01

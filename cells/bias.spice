@@ -10,21 +10,24 @@ xmn1b nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps
 xmn1c nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DEGENERATED SIDE, 12 UNITS
-xmn2a pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 4
-xmn2b pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2c pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2d pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2e pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2f pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2g pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2h pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2i pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2j pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2k pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2l pg nb rs VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The degenerated units are lvt, so the voltage across xrs is their threshold difference to the
+* reference units plus VT ln 4. A pure VT ln 4 made the current PTAT over R, 1.75:1 over the
+* corners and crossings, which no mirror ratio fits into the 30 to 50 uA budget of the bias.
+xmn2a pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 4, same footprint as the reference unit
+xmn2b pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2c pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2d pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2e pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2f pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2g pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2h pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2i pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2j pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2k pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn2l pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DEGENERATION
-xrs rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.5 $ sets gm of the reference side
+xrs rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.1 $ sets 15 uA in each core branch at tt
 
 * OUTPUT, 2 UNITS
 xmn3a IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2/3 of the reference, 10 uA
@@ -35,7 +38,7 @@ xmn3b IOPA nb VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 
 * operating point, ramped or not. Once nb conducts, xmsd holds su low and xmsk is off.
 xmspa su_mid VSS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ weak pull-up, two in series for under 1 uA
 xmspb su VSS su_mid VDDA sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ same as xmspa
-xmsd su nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks many times the pull-up's current at nb
+xmsd su nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds su under 15 mV at ff and -40 C, where the pull-up is strongest
 xmsk pg su VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick device
 
 .ends bias
