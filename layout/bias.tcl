@@ -125,14 +125,19 @@ load bias
 box values 0 0 0 0
 
 # NMOS ROW
-# A reference, B degenerated (lvt), C output, D dummy. Each group's centroid is unit 9.
+# A reference, B degenerated, C output, D dummy. Each group's centroid is unit 9.
+# The output units are 4 um wider and sit 2.04 um lower, so that their gate pads line up with
+# the others. The offset is six ring contact pitches, since a shared ring side whose contacts
+# are not aligned breaks licon.2.
 set nmos_order {D B B B C B B A B A B A B B C B B B D}
 set nmos_pitch 5.43
 set unit 0
 foreach kind $nmos_order {
-    set model sky130_fd_pr__nfet_01v8
-    if {$kind eq "B"} {set model sky130_fd_pr__nfet_01v8_lvt}
-    place n$unit $model [expr {$unit * $nmos_pitch}] 0 16 4
+    if {$kind eq "C"} {
+        place n$unit sky130_fd_pr__nfet_01v8 [expr {$unit * $nmos_pitch}] -2.04 20 4
+    } else {
+        place n$unit sky130_fd_pr__nfet_01v8 [expr {$unit * $nmos_pitch}] 0 16 4
+    }
     incr unit
 }
 set nmos_last [expr {$unit - 1}]
@@ -140,10 +145,13 @@ set row_centre [expr {9 * $nmos_pitch}]
 puts "nmos row: $nmos_order (A reference, B degenerated, C output, D dummy)"
 
 # NMOS RAILS AND BUSES
-set vss_rail [field n0 ringbottom]
+# The rail runs along the ring bottom of the taller output units, on its own li1 under the
+# shorter ones.
+set vss_rail [field n4 ringbottom]
 set row_left [expr {-$nmos_pitch / 2.0}]
 set row_right [expr {$nmos_last * $nmos_pitch + $nmos_pitch / 2.0}]
 set spine_x -4.0
+rect li1 [expr {$row_left + 0.085}] [expr {$vss_rail - 0.085}] [expr {$row_right - 0.085}] [expr {$vss_rail + 0.085}]
 rect viali [expr {$row_left + 0.085}] [expr {$vss_rail - 0.085}] [expr {$row_right - 0.085}] [expr {$vss_rail + 0.085}]
 rect metal1 [expr {$spine_x - 0.3}] [expr {$vss_rail - 0.115}] [expr {$row_right - 0.025}] [expr {$vss_rail + 0.115}]
 
@@ -193,10 +201,11 @@ set nb_gate_y $gate_y
 # DEGENERATION RESISTOR
 # One straight res_high_po strip under the row, turned to run along it. The end near the row's
 # left half goes to VSS, the other to rs through a metal2 detour around the IOPA bus.
-set resistor_y -12.0
-set resistor_half 24.55
+set resistor_y -16.0
+set resistor_length 20.8
+set resistor_half [expr {$resistor_length / 2.0 + 1.0}]
 box values 0 0 0 0
-getcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 47.1 guard 1] 90 child 0 0 parent [grid $row_centre]um [grid $resistor_y]um
+getcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $resistor_length guard 1] 90 child 0 0 parent [grid $row_centre]um [grid $resistor_y]um
 identify xrs
 set resistor_left [expr {$row_centre - $resistor_half}]
 set resistor_right [expr {$row_centre + $resistor_half}]
