@@ -9,7 +9,6 @@ vbase base_src 0 {vb}
 vlevel level_src 0 {2*vb-level}
 vdrive drive_src 0 dc {vb} ac 1
 
-
 * OPEN LOOP AT OUT = LEVEL
 vsupply_a supply_a 0 {vdd}
 rsup_a supply_a vdda_a 1
@@ -63,19 +62,12 @@ let error_ol = abs(out_ol - target)
 let error_hold = abs(out_hold - target)
 let error_rst = abs(out_rst - v(base_src))
 let idd = -i(vsupply_a)*1e3
-let i6 = @m.xa.xm6.msky130_fd_pr__nfet_01v8[id]*1e3
-let cgate6 = @m.xa.xm6.msky130_fd_pr__nfet_01v8[cgg] - abs(@m.xa.xm6.msky130_fd_pr__nfet_01v8[cgd])
-let cdrain_n = @m.xa.xcasn_p.msky130_fd_pr__nfet_01v8[cdd] + @m.xa.xcasn_p.msky130_fd_pr__nfet_01v8[capbd]
-let cdrain_p = @m.xa.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[cdd] + @m.xa.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let c1 = (cgate6 + cdrain_n + cdrain_p)*1e12
 echo "out_ol_v = $&out_ol"
 echo "out_reset_v = $&out_rst"
 
 * Figures are printed only when every copy sits at its intended output level.
 if error_ol < 0.05 and error_hold < 0.05 and error_rst < 0.05
-  echo "i6_ma = $&i6"
   echo "idd_ma = $&idd"
-  echo "c1_pf = $&c1"
 
   * VOLTAGE INJECTION
   ac dec 20 0.1 1e9

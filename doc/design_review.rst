@@ -49,7 +49,7 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
      - The loop, noise and rz benches add a bench-only path of two resistors that sets VOUT
        to the level under test, and print no figure unless the operating point of VOUT is
        within 50 mV of it. The resistors are 2 Gohm, not the planned 1 Tohm, because the off
-       reset switch leaks about 9 pA at ff and 85 C.
+       reset switch leaks about 12 pA at ff and 85 C.
      - ``loop.pm_deg``, ``noise.vout_mv`` and ``rz.rz_gm2``, each behind its guard
    * - DR5
      - A comparator strobed after phi2 sees VOUT already reset, so every decision follows its
@@ -111,3 +111,120 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
      - ``transfer.slope_mv_per_pf`` and ``vout_fs_norm_v`` (``benches/mim_scale.spice``); the
        planted fault ``ci_oversize.patch``, which draws Ci 10 % large and must fail the slope
        row
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as at a design review and run against cases of its own outside
+CI: an RTL sweep of interrupted searches, trim runs with TRIM dropped and with reltol 1e-4,
+and the crossings target. The plan was then revised for the drawn core and read once more.
+DR11 (the comparator's offset in the channel) is taken up with the model and is not in this
+table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR9
+     - TRIM dropped for one period after a decision of a search whose answer is 16: the search
+       resumed with a decision from a period integrated with the FUSE code and ended with CODE
+       24 and DONE high, 28 mV below VB in transistors. 7 of 40 interruptions in an RTL sweep
+       ended with DONE on a wrong code.
+     - serious
+     - A low TRIM clears the search, so it starts again from the MSB once TRIM is back and
+       after RST_N is released. DONE falls with TRIM.
+     - ``sar_tb``: 40 interruptions (TRIM drop and RST_N pulse, after each of the five
+       decisions, in each CLK half, answers 16 and 5), each checked for the restart from the
+       MSB, the answer and no DONE on a wrong code; ``residual_interrupted``, a transistor
+       trim run with TRIM dropped after the first decision, held to 20 mV
+   * - DR10
+     - TRIM and the release of RST_N reached the search flip-flops raw. A change inside a
+       falling edge's setup window could set the probe bit without the result bit, so the MSB
+       was never tried and the search ended about 43 mV off at ss.
+     - serious
+     - TRIM passes two flip-flops on the falling edge and RST_N clears them. The search, DONE
+       and the code select use the synchronised TRIM. The trim bench allows two more periods.
+     - ``sar_tb``: TRIM rising, TRIM falling and RST_N released 1 ps before, at and 1 ps after
+       a falling edge, answers 16 and 5; ``trim.residual_mv`` at every corner
+   * - DR12
+     - At fast and hot on 1.62 V with cap low, INL was 0.176 % and the op-amp's gain 80.45 dB
+       at the top of the swing, and the reset switch's PMOS leaked 8.5 nA from VOUT into INN.
+     - serious
+     - The reset switch's PMOS is removed, since it never conducts at VB. That leak, not the
+       gain, set the INL there: without it the first-cut op-amp gave 0.0087 %. The NMOS
+       cascodes were still lengthened for 2.5 dB more gain at the top of the swing.
+     - ``make crossings`` on the drawn blocks, recorded in the README; ``switches_dev`` for
+       the leak
+   * - DR13
+     - The planted start-up fault patched the bias schematic only. With the bias drawn, the
+       channel simulates the drawn bias, which kept the start-up device, and the fault would
+       no longer be caught.
+     - serious
+     - The patch removes the kick device from the layout script as well, and the fault's build
+       step redraws the bias.
+     - ``no_startup.patch`` in ``signoff/bias.toml`` and ``signoff/channel.toml``, both in CI
+   * - DR14
+     - Magic's MIM generator clamps a plate to 30 um a side, so the op-amp's two 50 um Cc
+       plates would come out 3.65 pF against 10.08 pF.
+     - serious
+     - Cc is eight 25 um units in the schematic and the layout.
+     - LVS of the op-amp; ``rz`` and ``loop`` on the extracted op-amp in the channel,
+       ``opamp_loop`` in ``signoff/opamp.toml``
+   * - DR15
+     - An ABAB row is not common-centroid, so a linear gradient is not cancelled, and no DRC,
+       LVS or bench looks at placement.
+     - serious
+     - The sinks, the PMOS mirror and each cascode pair are placed ABBA with dummies, the input
+       pair ABBA over BAAB, and the bias's PMOS pair as two units each, ABBA.
+     - the finger order that each layout script prints, and the layout pictures in doc/
+
+Review of the block changes
+---------------------------
+
+Two changes of this round depart from the plan: the reset switch lost its PMOS, and the bias
+was first given lvt degenerated units to hold its draw inside 30 to 50 uA. Both were read by a
+reviewer who had no part in them, against the specification and the plan, with block
+simulations of the reviewer's own on the kit's models. The bias was then changed back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The kit spreads the thresholds of nfet_01v8 and nfet_01v8_lvt independently from wafer
+       to wafer (sigma 6 mV each), so the lvt bias's output moves about 14 % at 3 sigma of
+       their difference, and its draw spans 27 to 55 uA. No CI corner shows it, and at ff
+       with -3 sigma the op-amp's input gm falls to 0.72 of tt.
+     - serious
+     - The core is a constant-gm beta multiplier of standard NMOS again. Its draw was cut to
+       3.3 times the output, so it stays at most 44.4 uA over the corners and crossings. The
+       floor at ff and -40 C (25.5 uA) stays under the plan's 30 uA, listed in
+       ``signoff/pending``.
+     - ``startup`` (prints ``draw_ua``) at every corner and crossing
+   * - B2
+     - With the lvt bias the current no longer followed the resistor, so gm times Rz spread
+       0.87 to 1.25 of tt, and the plan's reason for making Rz of the same resistor no longer
+       held.
+     - minor
+     - Fixed with B1.
+     - ``rz`` and ``loop`` at every corner
+   * - B3
+     - The lone NMOS reset switch puts a 3.24 mV step on VOUT, and it moves about 3.3 mV per
+       volt of supply, since PHI1 swings to VDDA. Held from 27 C and 1.8 V, it drifts 0.59 to
+       0.72 mV at the corners against the plan's 0.5 mV for all drift, so the 20 mV residual
+       keeps 3.8 sigma of a 4 mV comparator instead of 3.9.
+     - minor
+     - No fix is taken, because the measured residuals keep a wide margin against 20 mV (see
+       the README). A half-size dummy switch on INN clocked by PHI1B would cut the drift to
+       0.28 mV by the reviewer's bench.
+     - ``trim.residual_mv`` at every corner with 8 samples

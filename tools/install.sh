@@ -11,8 +11,8 @@ if ((${#missing[@]})); then
   apt-get install -y -q "${missing[@]}"
 fi
 
-python3 -m pip install -q --disable-pip-version-check pytest
+python3 -m pip install -q --disable-pip-version-check pytest klayout
 
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog magic signoff; do
   command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH" >&2; exit 1; }
 done

@@ -28,6 +28,71 @@ from the schematic unless a line says otherwise.
   reported 0.3 uV rms, far below the first stage's thermal noise. The path is now 2 Gohm, and
   VOUT sits within 0.2 mV of its level. The op-amp was resized between the two runs, so the
   low figure is not shown to come from the path alone.
+- **Switch settling read simulator tolerance.** The first `switch_settle` figure at tt,
+  0.024 %, moved with the time step. With reltol 1e-4 in the deck it is 0.002 %.
+- **The switches' bench could not share the board.** signoff refused a deck that included
+  benches/board.spice for the switches alone, because the board's CODE and DONE loads hang on
+  nets that nothing else uses there. The bench has its own sources with the same impedances.
+
+## Circuits
+
+- **Reset switch leaked at the top of the swing.** At fast and hot on 1.62 V with cap low,
+  the reset switch's PMOS (gate at VDDA through PHI1B) leaked 8.5 nA from VOUT into INN with
+  VOUT at 1.51 V, about 3.4 mV of droop over one integration, and the loop bench's full-scale
+  point sat 170 mV off its level. That PMOS never conducts at VB, where both sides of the
+  switch sit in reset, and it balanced only 1.3 % of the NMOS's injected charge. It was
+  removed. The leak is now 12 pA of junction current (`switches_dev`, schematic and extracted).
+- **INL at the fast, hot, low-supply crossing came from that leak, not from gain.** The first
+  cut gave INL 0.176 % there. Raising the op-amp's gain at the top of the swing by 5.4 dB
+  moved it to 0.175 %, while removing the reset PMOS brought it to 0.0087 % with the old
+  op-amp. The gain was still raised by 2.5 dB, because the crossing's own gain figure cleared
+  80 dB by only 0.45 dB.
+- **Longer cascodes cost phase margin.** NMOS cascodes at L = 6 and PMOS cascodes at L = 4
+  gave 5.4 dB more gain but took 9 to 16 degrees from the reset phase margin, because the
+  folding poles came down. Only the NMOS cascodes were lengthened, to L = 4 (2.5 dB, about
+  3.5 degrees).
+- **A twice-wide M7 broke the well-tap rule.** Its 40 um fingers put diffusion more than
+  15 um from a well tap, for 1.4 dB of gain. M7 went back to 1920 um, drawn as 80 fingers of
+  24 um.
+- **Drawn finger counts moved the op-amp's mirror.** The bias diode and the load reference
+  were drawn as two fingers against one in the schematic. LVS merged them, but gm6 at ff fell
+  to 14.5 mS. Both are drawn as single fingers again, and gm6 at ff is 15.8 mS.
+- **Bias draw over the plan at the crossings.** The constant-gm bias drew 54 uA at ss and
+  85 C for 13.5 uA out, and 30.4 uA at ff and -40 C. Its current goes as VT ln 4 over the
+  resistor, a 1.75:1 spread that no mirror ratio fits into a 30 to 50 uA window. A first fix
+  made the degenerated units lvt, so that the resistor carries the threshold difference too
+  (35 to 47.5 uA). A review of that change found that the kit spreads the two thresholds
+  independently from wafer to wafer, so the output moves by about 14 % at 3 sigma and no
+  longer follows the resistor that Rz is made of. The core went back to a constant-gm beta
+  multiplier of standard NMOS, and the current that it draws for its output was cut instead:
+  about 12 uA a branch, with two W = 20 output units against three W = 16 reference units, so
+  the draw is 3.3 times the 10 uA output where it was 4 times. The draw is now 25.5 to
+  44.4 uA over the corners and crossings (extracted). Its floor at ff and -40 C stays under
+  the plan's 30 uA, which a constant-gm core with a 1.74:1 spread cannot hold together with
+  the 50 uA ceiling.
+- **Output units off the contact pitch.** The wider output units, placed 2.00 um lower than
+  their neighbours, put the ring contacts on shared sides off each other's 0.34 um pitch
+  (192 licon.2 errors in each deck). They sit 2.04 um lower, six pitches.
+- **Start-up device stayed on at ff and -40 C.** With the start-up sense device at W = 2 the
+  start-up node sat at 63 mV, and in a trial with wider reference units it rose to 0.76 V with
+  the kick device left on. The sense device is W = 4, which holds the node near 12 mV.
+
+## Layout
+
+- **Via enclosures.** Vias drawn at minimum size lacked the metal enclosure that the rules ask
+  for on two sides (Magic and KLayout). Every via1 and via2 now has its own metal pad.
+- **Labels moved off metal.** Magic moved labels placed on contact cuts onto the contact
+  layer, and one port label into empty space. Labels now sit on plain metal beside the cuts.
+- **Gates left apart by the generator.** At l = 0.15 Magic's generator alternates the gate
+  contacts of a multi-finger device between its two ends and leaves the gates unjoined. Poly
+  bars along both ends join them.
+- **Guard-ring contacts collided at the corners.** Ring contacts on all four sides gave
+  contact spacing and metal width errors where they met. Ring metal is drawn on the left and
+  right sides only.
+- **Minimum metal area at short gates.** At L = 0.3 the isolated gate pads of M6 fell under
+  the minimum metal1 area. A metal1 bar joins them.
+- **Cc units shorted comp to OUT.** The unit array was placed from M7's right edge, so it
+  landed on Rz once M7 became narrower. It is anchored to its own column now.
 
 ## Logic
 
