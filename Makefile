@@ -49,29 +49,32 @@ sar-tb:
 	iverilog -g2012 -o $(SAR_TB_DIR)/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
 	vvp -n $(SAR_TB_DIR)/sar_tb.vvp
 
-# SETUP
+# SETUP AND MAIN JOB
 setup:
 	bash tools/install.sh
 	$(MAKE) all
+	$(MAKE) transfer
 
-# MAIN JOB AND TESTS
-transfer: sar
+transfer: sar layout
 	signoff sim signoff/channel.toml transfer --corner tt --out build/transfer
 
-test: sar
+# TESTS
+test:
 	$(PYTHON) -m pytest -q tests
 
-check: transfer test
+check: test
 
 # SIGN-OFF
-signoff: sar
-	signoff run signoff/channel.toml -j $(JOBS)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: sar layout
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:
 	cat signoff/pending
 
 # CROSSINGS OUTSIDE CI
-crossings: sar
+crossings: sar layout
 	signoff run crossings/crossings.toml -j $(JOBS) --out build/crossings
 
 clean:

@@ -107,7 +107,9 @@ end
 set search_flag = "$&search_ok"
 
 * CODE HELD THROUGH FUSE AT THE CORNER
-* reset brings back the corner's temperature.
+* reset brings back the corner's temperature. A run starts from the operating point in reset,
+* so the first integration already reads the held code: at tt it agreed with the second within
+* 2 uV.
 alterparam vsup=$&vdd_level
 alterparam vsupd=$&vddd_level
 alterparam trim_on=0
@@ -118,12 +120,12 @@ alterparam f3=$&bit3
 alterparam f4=$&bit4
 reset
 save v(vout) i(vprobe)
-tran 10n 40.02u 0 20n
+tran 10n 20.02u 0 20n
 let probe_hold = 0
 meas tran probe_hold find i(vprobe) at=1u
 let hold_temp_c = 27 + (-1e-3 / probe_hold - 1) * 1e3
 let vout_trimmed = -1
-meas tran vout_trimmed find v(vout) at=39.99u
+meas tran vout_trimmed find v(vout) at=19.99u
 let residual_mv = 1000*abs(vout_trimmed - vb_level)
 if $search_flag = 1 and vout_trimmed > 0
   print residual_mv hold_temp_c
@@ -137,9 +139,9 @@ alterparam f3=0
 alterparam f4=1
 reset
 save v(vout)
-tran 10n 40.02u 0 20n
+tran 10n 20.02u 0 20n
 let vout_untrimmed = -1
-meas tran vout_untrimmed find v(vout) at=39.99u
+meas tran vout_untrimmed find v(vout) at=19.99u
 let untrimmed_mv = 1000*(vout_untrimmed - vb_level)
 if vout_untrimmed > 0
   print untrimmed_mv
