@@ -296,6 +296,19 @@ proc plain {devices_in_row body y} {
     to_spine [lindex $gates 0] [expr {[field $first left] + 0.5}] [gate_y $first top] 0.29
 }
 
+# Alternate rail and OUT straps across an output-stage row, each dropped to its riser
+proc output_straps {name heights rail_x} {
+    global x2 out_x
+    foreach {rail_y out_y} $heights {
+        stripes $name 0 $rail_y
+        stripes $name 1 $out_y
+        hwire metal2 [expr {$x2 + 0.5}] [expr {$rail_x + 0.3}] $rail_y 0.6
+        square via2 $rail_x $rail_y 0.28
+        hwire metal2 [expr {$x2 + 0.5}] [expr {$out_x + 0.4}] $out_y 0.6
+        square via2 $out_x $out_y 0.28
+    }
+}
+
 # TOP CELL
 drc off
 units microns
@@ -399,14 +412,7 @@ set out_x [expr {max($m7_right + 3.0, $cc_x + 3 * $cc_pitch + 26.86 + 0.3)}]
 set m7_vdda_x [expr {$m7_right + 1.0}]
 
 set heights [track_heights xm7 6]
-foreach {vdda_y out_y} $heights {
-    stripes xm7 0 $vdda_y
-    stripes xm7 1 $out_y
-    hwire metal2 [expr {$x2 + 0.5}] [expr {$m7_vdda_x + 0.3}] $vdda_y 0.6
-    square via2 $m7_vdda_x $vdda_y 0.28
-    hwire metal2 [expr {$x2 + 0.5}] [expr {$out_x + 0.4}] $out_y 0.6
-    square via2 $out_x $out_y 0.28
-}
+output_straps xm7 $heights $m7_vdda_x
 ring_tie xm7 [lindex $heights 0]
 set m7_out_top [lindex $heights end]
 set m7_vdda_bottom [lindex $heights 0]
@@ -447,14 +453,7 @@ set m6_bottom [expr {$cc_bottom - 4.0 - $m6_height}]
 set m6_width [mos xm6 $nmos 20 0.3 70 $x2 $m6_bottom]
 set m6_vss_x [expr {$x2 + $m6_width + 1.0}]
 set heights [track_heights xm6 4]
-foreach {vss_y out_y} $heights {
-    stripes xm6 0 $vss_y
-    stripes xm6 1 $out_y
-    hwire metal2 [expr {$x2 + 0.5}] [expr {$m6_vss_x + 0.3}] $vss_y 0.6
-    square via2 $m6_vss_x $vss_y 0.28
-    hwire metal2 [expr {$x2 + 0.5}] [expr {$out_x + 0.4}] $out_y 0.6
-    square via2 $out_x $out_y 0.28
-}
+output_straps xm6 $heights $m6_vss_x
 ring_tie xm6 [lindex $heights 0]
 set m6_vss_top [lindex $heights end-1]
 set m6_out_bottom [lindex $heights 1]

@@ -29,20 +29,13 @@ def png_size(path):
 
 # KNOWN ANSWER
 
-def test_wide_block_keeps_its_aspect(tmp_path):
-    write_gds(tmp_path / "block.gds", 100, 25)
+@pytest.mark.parametrize("width_um, height_um, width_px, height_px", [(100, 25, 900, 225), (25, 100, 225, 900)])
+def test_longest_side_and_aspect(tmp_path, width_um, height_um, width_px, height_px):
+    write_gds(tmp_path / "block.gds", width_um, height_um)
     assert run(tmp_path / "block.gds", tmp_path / "block.png").returncode == 0
     width, height = png_size(tmp_path / "block.png")
-    assert width == 900
-    assert height == pytest.approx(225, abs=2)
-
-
-def test_tall_block_keeps_its_aspect(tmp_path):
-    write_gds(tmp_path / "block.gds", 25, 100)
-    assert run(tmp_path / "block.gds", tmp_path / "block.png").returncode == 0
-    width, height = png_size(tmp_path / "block.png")
-    assert height == 900
-    assert width == pytest.approx(225, abs=2)
+    assert width == pytest.approx(width_px, abs=2)
+    assert height == pytest.approx(height_px, abs=2)
 
 
 # BAD INPUT
