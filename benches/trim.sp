@@ -30,6 +30,10 @@ set num_threads=1
 * low from 81 to 101 us, after the first decision, and the search starts again from the MSB
 * at 150 us, so its fifth decision lands at 250 us. The temperature is set after reset
 * because reset reloads the deck's own .temp.
+
+* The time step is held to 50 ns: against a 5 ns reference VOUT at the first three phase
+* ends at tt was within 0.08 mV (20 ns: 5 uV), against the 20 mV residual, and the run takes
+* two thirds of the time.
 let search_end = 156u + drop*100u
 let first_decision = 70u + drop*100u
 set search_end_value = "$&search_end"
@@ -39,7 +43,7 @@ alterparam trim_on=1
 reset
 option temp=$&trim_temp_level
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vout) v(xchan.xcore.dec) i(vprobe)
-tran 10n $search_end_value 0 20n
+tran 10n $search_end_value 0 50n
 
 let probe_search = 0
 meas tran probe_search find i(vprobe) at=1u
@@ -120,7 +124,7 @@ alterparam f3=$&bit3
 alterparam f4=$&bit4
 reset
 save v(vout) i(vprobe)
-tran 10n 20.02u 0 20n
+tran 10n 20.02u 0 50n
 let probe_hold = 0
 meas tran probe_hold find i(vprobe) at=1u
 let hold_temp_c = 27 + (-1e-3 / probe_hold - 1) * 1e3
@@ -139,7 +143,7 @@ alterparam f3=0
 alterparam f4=1
 reset
 save v(vout)
-tran 10n 20.02u 0 20n
+tran 10n 20.02u 0 50n
 let vout_untrimmed = -1
 meas tran vout_untrimmed find v(vout) at=19.99u
 let untrimmed_mv = 1000*(vout_untrimmed - vb_level)

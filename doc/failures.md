@@ -33,6 +33,15 @@ from the schematic unless a line says otherwise.
 - **The switches' bench could not share the board.** signoff refused a deck that included
   benches/board.spice for the switches alone, because the board's CODE and DONE loads hang on
   nets that nothing else uses there. The bench has its own sources with the same impedances.
+- **CI over its 30 minute aim on the drawn blocks.** The first clean-clone CI run with the
+  op-amp, bias and switches extracted took 36.4 minutes, 34.5 of them the channel's sign-off.
+  Magic extracts every finger as its own device, so the op-amp went from 27 devices to 271 and
+  a whole-channel run took about 1.5 times as long as on the schematic. Against a 5 ns
+  reference, the trim bench's 20 ns step was within 5 uV and a 50 ns step within 0.08 mV at
+  the first three phase ends, at two thirds of the run time, so the trim bench now steps at
+  50 ns. The first period of a transfer step agreed with the second within 8 uV, and a trim
+  hold within 2 uV, so both now read the first period. The main job runs beside the sign-off
+  in CI.
 
 ## Circuits
 
