@@ -90,8 +90,8 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
        copy never comes within 1 % of that current. The start-up itself is static, so it also
        acts when the supply is already up and an operating point lands at zero current.
      - ``startup.time_us``; the planted fault ``no_startup.patch``, which removes the start-up
-       pull-down and fails the row at tt and ss (at ff and 85 C leakage alone starts the core
-       within 20 us)
+       pull-down from the schematic and the layout script and fails the row at tt and ss (at
+       ff and 85 C leakage alone starts the extracted core within 8 us)
    * - R2
      - Slope and output settling are bound on extracted transistors, but the planned extracted
        configurations hold only phase margin, start-up and the switches' own settling. Layout
@@ -99,7 +99,8 @@ reading of the plan added R1 to R3. Nothing in this table eased a limit of the s
      - serious
      - Once the op-amp, bias and switches are drawn, the transfer, settling and loop benches run
        on the whole channel with their extracted netlists at every corner.
-     - not built yet, listed in ``signoff/pending``
+     - every channel bench at tt, ss and ff in ``signoff/channel.toml``, with the layout keys
+       of the op-amp, bias and switches
    * - R3
      - Normalising by a replica of Ci's own plate hides a wrongly sized Ci, because the replica
        carries the same error.

@@ -22,7 +22,7 @@ cancels. At 321.3 pF and code 16 the output is 1.38 V.
     |  |          |                                              |
   [switches]--SDRV--||Cs (off-chip)--SIN--+--INN-[opamp]--+------+--VOUT--+--> VOUT
     |   phi1/phi2 |                        |  INP=VB       |               |
-    |   reset TG  +-----------------------(reset TG: INN to VOUT)         |
+    |   reset     +-----------------(reset NMOS: INN to VOUT)             |
     |                                      |                              |
   [refarray]--- bottom plates (VRL/VRH) ---+ top plates on INN            |
     ^ code[4:0]                                                           |
@@ -34,11 +34,11 @@ cancels. At 321.3 pF and code 16 the output is 1.38 V.
 | Cell | File | Contents |
 |---|---|---|
 | opamp | cells/opamp.spice | Folded-cascode PMOS-input first stage, NMOS common-source second stage, Miller Cc with a res_high_po nulling resistor |
-| bias | cells/bias.spice | Beta multiplier on res_high_po with a start-up that turns itself off |
-| switches | cells/switches.spice | Non-overlap clock generator, reset and sensor-drive transmission gates, comparator strobe, reference plate drivers |
+| bias | cells/bias.spice | Constant-gm beta multiplier on res_high_po with a start-up that turns itself off, 10 uA out |
+| switches | cells/switches.spice | Non-overlap clock generator, reset NMOS switch, sensor-drive transmission gates, comparator strobe |
 | refarray | cells/refarray.spice | 4.8 pF fixed plus five binary bits of 0.1 pF MIM units (typed out by cells/refarray.py) |
 | comparator | cells/comparator.spice | StrongARM latch with a PMOS input pair and an SR output latch |
-| sar | rtl/sar.sv | Five-decision search, synthesised by Yosys to sky130_fd_sc_hd into build/sar/sar.spice |
+| sar | rtl/sar.sv | TRIM synchroniser and five-decision search, synthesised by Yosys to sky130_fd_sc_hd into build/sar/sar.spice |
 
 The top level, cells/channel.spice, holds Ci and the estimated wire loads. It is not a listed
 cell, so the benches include it.
@@ -51,96 +51,160 @@ cell, so the benches include it.
 | VSS | ground | 0 V | |
 | CLK | in | VDDD | 50 kHz clock, high in reset |
 | RST_N | in | VDDD | restarts the search |
-| TRIM | in | VDDD | 1 runs the search, 0 takes the code from FUSE |
+| TRIM | in | VDDD | 1 runs the search, 0 takes the code from FUSE; synchronised on two falling edges |
 | FUSE[4:0] | in | VDDD | programmed code |
-| CODE[4:0], DONE | out | VDDD | search result for fuse programming |
+| CODE[4:0], DONE | out | VDDD | search result for fuse programming; DONE falls with TRIM |
 | VB | in | 0.35 V | baseline and comparator reference |
 | VEXH, VEXL | in | 0.45 V, 0.35 V | sensor drive levels |
 | VRH, VRL | in | 1.35 V, 0.35 V | reference step levels |
 | SDRV, SIN | out, in | | sensor drive and sense plates |
 | VOUT | out | 0.35 to 1.56 V | output, sampled at the end of phi2 |
 
+## Trim search
+
+TRIM and the release of RST_N pass two flip-flops on the falling edge before the search sees
+them. A search sets the MSB on the third falling edge after RST_N is released or TRIM rises,
+keeps or clears one bit on each of the next five falling edges, and raises DONE after the
+fifth decision, eight periods in all. A low TRIM clears the search register, so a search that
+TRIM or RST_N interrupted starts again from the MSB and never ends on a decision taken from a
+period integrated with the FUSE code. DONE and the array's code select follow the
+synchronised TRIM, so DONE falls two falling edges after TRIM.
+
+## Layout
+
+The op-amp, bias and switches are drawn by one Magic script each under layout/ (`make
+layout` writes build/layout/CELL.gds, which is not committed). Each script places Magic's
+sky130 device generators and spells out its wiring, and prints the order of its matched
+groups. The pictures in doc/ are made by `make layout-png` (tools/layout_png.py).
+
+| Cell | Area | Matched groups, left to right (D dummy) | Picture |
+|---|---|---|---|
+| opamp | 52,249 um2 (243.9 x 214.3 um) | input pair D A B B A D over D B A A B D; sinks, NMOS cascodes, PMOS cascodes and mirror each D A B B A D; M6 and M7 one row each; Cc eight 25 um MIM units | doc/layout_opamp.png |
+| bias | 4,069 um2 (106.7 x 38.2 um) | NMOS row D B B B C B B A B A B A B B C B B B D (A reference, B degenerated, C output), PMOS pair D A B B A D | doc/layout_bias.png |
+| switches | 4,368 um2 (73.3 x 59.6 um) | clock generator as one row of inverters and NORs, RC delays below it, reset and drive switches at the pin end | doc/layout_switches.png |
+
+Each cell has a configuration of its own (signoff/opamp.toml, bias.toml, switches.toml) that
+holds DRC in the kit's KLayout deck and in Magic, LVS, capacitance extraction, and one row on
+the block alone on its extracted netlist: `opamp_loop` (phase margin with the channel's loads
+and feedback), `startup`, and `switch_settle` (the switches alone at 50 kHz with the
+channel's loads). In signoff/channel.toml the same three cells have their layout keys, so
+every channel bench simulates the extracted op-amp, bias and switches together. The top level,
+Ci, the reference array, the comparator and the SAR stay schematic, with the top level's wire
+estimates in cells/channel.spice.
+
 ## Results
 
-All figures below come from the schematic (transistor level, with junction areas and
-estimated wire loads) in ngspice 45 with the SKY130 models. Nothing is drawn or extracted
-yet. Every figure is from the sign-off run that `.ci/run` made on a clean clone of commit
-2b99b9c, with the bench named in the last column. Where a row has mismatch samples, the
-worst of them is given.
+Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 1470dfe,
+in ngspice 45 with the SKY130 models. In the channel's rows the op-amp, bias and switches are
+their extracted layouts (Magic, capacitance only), while the top level with its wire
+estimates, Ci, the reference array, the comparator and the SAR's standard cells are
+schematic (the kit's standard-cell SPICE carries no junction areas). Where a row has mismatch
+samples, the range or the worst of them is given.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3824 | 1.3813 | 1.3819 | transfer |
-| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9998 | 3.9997 | 3.9995 | transfer |
-| slope, raw | reported | 3.9998 | 4.5112 | 3.5734 | transfer |
-| inl | at most 0.2 % | 0.0020 | 0.0019 | 0.0041 | transfer |
-| residual, 8 samples | at most 20 mV | 8.21 | 3.02 | 7.71 | trim |
-| untrimmed (code 16), 8 samples | reported | 1.9 to 4.2 | 39.7 to 42.1 | -31.5 to -29.1 | trim |
-| settle_reset | at most 0.1 % | 0.00004 | 0.00008 | 0.0001 | settling |
-| settle_integrate | at most 0.1 % | 0.0020 | 0.0005 | 0.0048 | settling |
-| phase_margin, worst of four cases | at least 60 deg | 87.1 | 83.3 | 87.3 | loop |
-| rz_gm2 | at least 1 | 39.5 | 33.7 | 44.1 | rz |
-| startup, worst ramp | at most 20 us | 0.03 | 0.18 | 0.04 | startup |
+| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3819 | 1.3808 | 1.3816 | transfer |
+| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9974 | 3.9970 | 3.9974 | transfer |
+| slope, raw | reported | 3.9974 | 4.5082 | 3.5715 | transfer |
+| inl | at most 0.2 % | 0.0017 | 0.0026 | 0.0046 | transfer |
+| residual, 8 samples | at most 20 mV | 3.3 to 8.5 | 0.2 to 7.0 | 4.5 to 8.3 | trim |
+| untrimmed (code 16), 8 samples | reported | 3.2 to 5.2 | 40.8 to 42.8 | -29.9 to -28.0 | trim |
+| residual_interrupted (own row, TRIM dropped after the first decision) | at most 20 mV | 4.09 | | | trim |
+| settle_reset | at most 0.1 % | 0.00023 | 0.00009 | 0.00037 | settling |
+| settle_integrate | at most 0.1 % | 0.0023 | 0.0021 | 0.0076 | settling |
+| phase_margin, worst of four cases | at least 60 deg | 82.3 | 77.7 | 83.1 | loop |
+| rz_gm2 | at least 1 | 39.2 | 32.9 | 43.2 | rz |
+| startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | startup |
 | noise | at most 0.5 mV rms | 0.126 | | | noise |
-| supply_current | at most 1.2 mA | 0.868 | | | supply |
+| supply_current | at most 1.2 mA | 0.845 | | | supply |
 | comparator_offset, sigma of 30 | reported (budget 4 mV) | 1.27 | | | comp_offset |
-| opamp_gain (own stretch row) | at least 80 dB | 110.4 | 90.1 | 103.5 | gain_sweep |
+| opamp_gain (own stretch row) | at least 80 dB | 113.0 | 92.4 | 105.6 | gain_sweep |
 | logic_bench, failures | 0 | 0 | | | sar_tb |
 | logic_reset, unknown outputs | 0 | 0 | | | sar_tb |
 
-Both planted faults were caught in the same run. With the start-up pull-down removed the
-start-up bench prints no time at tt and ss. With Ci drawn 10 % large the normalised slope at
-tt falls to 3.635 mV/pF (a `signoff sim` run of transfer on a patched copy).
+The drawn blocks' own configurations, on their extracted netlists alone, in the same run:
+
+| Configuration | Row | Limit | tt | ss | ff | Verdict |
+|---|---|---|---|---|---|---|
+| opamp | opamp_loop phase margin, worst of four cases | at least 60 deg | 82.4 | 78.8 | 83.0 | SIGNOFF PASS |
+| bias | startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | SIGNOFF PASS |
+| switches | switch_settle error | at most 0.1 % | 0.0024 | 0.0003 | 0.0021 | SIGNOFF PASS |
+
+Every planted fault listed was caught in that run. With the start-up kick device removed from
+the schematic and the layout script, the start-up bench printed no time in 3 of 6 runs, in
+the bias's configuration and in the channel's. With Ci drawn 10 % large, function_tt fell to
+1.288 V. With one input-pair unit of the op-amp wired to the other side, LVS found xin_p at
+300 um and xin_n at 500 um. The channel ends SIGNOFF OPEN because the model and the SAR's flow are not built yet
+(signoff/pending).
 
 The noise figure is an estimate from `.noise` with the integrator frozen in phi2 and no
-credit for the reset, because ngspice has no periodic noise analysis. The comparator decides
-in at most 6.7 ns at ss (a block deck outside the sign-off), against 10 ns.
+credit for the reset, because ngspice has no periodic noise analysis.
+
+### Crossings
+
+The crossings configuration that `make crossings` runs was run once on the drawn blocks
+(`signoff run crossings/crossings.toml -j 2`, on the sources of commit d635849), with the
+op-amp, bias and switches extracted. It ended SIGNOFF PASS in 21 minutes:
+
+| Crossing | function (V) | slope (mV/pF) | inl (%) | startup, worst (us) | opamp_gain (dB) |
+|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C, cap low | 1.3807 | 3.9967 | 0.0074 | 0.27 | 82.9 |
+| ss, 1.62 V, 85 C, cap low | 1.3818 | 3.9970 | 0.0050 | 0.31 | 85.0 |
+| ff, 1.98 V, -40 C, cap high | 1.3839 | 3.9974 | 0.0044 | 0.11 | 115.0 |
+
+The first cut gave INL 0.176 % at the first crossing, from the reset switch's PMOS leaking
+8.5 nA from VOUT into INN. With that PMOS removed it is 0.0074 %. The bias draws 44.4 uA at the
+hot crossings and 25.5 uA at ff and -40 C (signoff/pending, crossing_bias_floor).
 
 ## Bench times
 
-One whole-channel clock period takes about 10 s of wall time at tt on one thread, so a
-transfer run (14 periods) takes 2.5 to 3.7 minutes. CI prints each bench's wall time, read
-from the run folders by tools/bench_times.py.
-
-The table gives the wall times that `.ci/run` printed on a clean clone of commit 2b99b9c,
-on 8 cores with one ngspice thread a run:
+CI prints each bench's wall time, read from the run folders by tools/bench_times.py. With the
+op-amp, bias and switches extracted, a whole-channel period takes about 1.5 times as long as
+on the schematic, because Magic extracts every finger as its own device (271 devices in the
+op-amp against 27). The table gives the wall times that `.ci/run` printed on a clean clone of
+commit 1470dfe, on 8 cores with one ngspice thread a run:
 
 | Bench | Runs | Total s | Longest run s |
 |---|---|---|---|
-| trim | 24 (8 samples at 3 corners) | 3787 | 176 |
-| transfer | 3 | 505 | 177 |
-| settling | 3 | 188 | 68 |
-| loop | 12 | 184 | 36 |
-| comp_offset | 30 | 103 | 4 |
-| rz | 3 | 32 | 17 |
-| supply | 1 | 29 | 29 |
-| noise | 1 | 17 | 17 |
-| startup | 6 | 7 | 1 |
-| gain_sweep | 3 | 2 | 1 |
+| trim | 25 (8 samples at 3 corners, one interrupted search) | 6886 | 309 |
+| transfer | 3 | 634 | 227 |
+| loop | 12 | 393 | 87 |
+| settling | 3 | 374 | 130 |
+| comp_offset | 30 | 121 | 5 |
+| rz | 3 | 75 | 41 |
+| supply | 1 | 56 | 56 |
+| noise | 1 | 32 | 32 |
+| gain_sweep | 3 | 29 | 14 |
+| startup | 6 | 10 | 2 |
 | sar_tb | 1 | under 1 | under 1 |
 
-The sign-off took 756 s, of which the planted faults took 133 s, and the whole CI job took
-16 minutes against an aim of 30. The trim row's 24 runs are most of the CPU time.
+The channel's sign-off took 1443 s, of which the planted faults took 134 s. The op-amp's,
+bias's and switches' configurations took 17, 9 and 14 s. The whole CI job took 26 minutes
+against an aim of 30, with the main job (the transfer bench at tt) running beside the
+sign-off.
 
 ## Use
 
-Two commands set up the tools and run the main job, the transfer bench at tt, followed by
-the project's own tests:
+The first command installs what the project uses, builds the SAR netlist, the gm/ID tables
+and the three layouts, and runs the main job (the transfer bench at tt). The second runs the
+project's tests:
 
     make setup
     make check
 
-`make signoff` runs the whole sign-off. The project needs `signoff`, its sign-off command,
-on the PATH together with ngspice, Yosys and Icarus Verilog. Only a run whose last line is
-SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failed item stands in
-signoff/pending, which CI prints.
+`make signoff` runs every configuration in signoff/. The project needs `signoff`, its
+sign-off command, on the PATH together with ngspice, Magic, Yosys and Icarus Verilog. Only a
+run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
+every failed item stands in signoff/pending, which CI prints.
 
 | Target | What it does |
 |---|---|
-| `make all` | builds the SAR netlist and the gm/ID tables |
-| `make check` | transfer bench at tt, then the tests under tests/ |
-| `make signoff` | `signoff run signoff/channel.toml` over every corner |
+| `make all` | builds the SAR netlist, the gm/ID tables and the layouts |
+| `make transfer` | the main job, the transfer bench at tt |
+| `make check` | the tests under tests/ |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make sar-tb` | the self-checking SAR bench in Icarus |
+| `make layout`, `make layout-png` | the GDS of the drawn cells, and their pictures in doc/ |
 | `make crossings` | the crossings outside CI (crossings/crossings.toml) |
 | `make pending` | prints signoff/pending |
 
