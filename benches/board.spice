@@ -27,7 +27,8 @@ vclk_src clk_in 0 pulse({clk_hi} {clk_lo} {tper/2} 2n 2n {tper/2-2n} {tper})
 rclk clk_in clk 50
 
 * control pins
-* RST_N rises during the first reset phase, so a search starts on the first falling edge.
+* RST_N rises during the first reset phase, so a search sets its MSB on the third falling
+* edge, after the synchroniser.
 vrst_src rst_in 0 pwl(0 0 {trst} 0 {trst+2n} {vsupd})
 rrst rst_in rst_n 50
 * With trim_drop = 1, TRIM falls for one period in the CLK-high half after the first decision.
