@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SAR_NETLIST := build/sar/sar.spice
 
-.PHONY: all setup sar sar-tb gmid layout layout-png transfer test check signoff pending crossings clean
+.PHONY: all setup sar sar-tb flow gmid layout layout-png datasheet-plots transfer test check signoff pending crossings clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := opamp bias switches
@@ -48,6 +48,16 @@ sar-tb:
 	mkdir -p $(SAR_TB_DIR)
 	iverilog -g2012 -o $(SAR_TB_DIR)/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
 	vvp -n $(SAR_TB_DIR)/sar_tb.vvp
+
+# LOGIC FLOW
+# The stock OpenROAD flow on the SAR, as the sign-off's flow bench runs it.
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# DATASHEET PLOTS
+# The committed plots in doc/ are drawn from the channel's last sign-off run.
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/channel doc
 
 # SETUP AND MAIN JOB
 setup:

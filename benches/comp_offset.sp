@@ -1,70 +1,95 @@
-Comparator offset by bisection
-.param vfirst=0 vsecond=0 tstep=1.1u
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14
+Comparator trip point in the channel, by bisection on the sensor drive
+.include board.spice
+.include sensor.spice
+.include ../cells/channel.spice
+.include edge_steps.spice
 
-* SUPPLY AND STROBE
-vsup sup 0 {vdd}
-rsup sup vdda 1
-vstrobe strobe_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-rstrobe strobe_src strobe 50
+.param csens=63.9p
+.csparam vdd_level={vdd}
+.csparam vexl_level={vb}
+.option gmin=1e-15
 
-* INPUTS
-* INP sits at vb+vfirst for the strobe at 0.5 us and at vb+vsecond for the one at 1.5 us.
-vinp inp_src 0 pwl(0 {vb+vfirst} {tstep} {vb+vfirst} {tstep+50n} {vb+vsecond})
-rinp inp_src inp 50
-vinn inn_src 0 {vb}
-rinn inn_src inn 50
+* ANALOG CHANNEL, CODE FROM THE FUSE PINS
+* The comparator sees what it sees in the trim: VOUT from the op-amp, VB through the board's
+* source, its strobe from the switches. The SAR is left out, because it triples the run time,
+* and the code comes from the board's fuse sources through their 50 ohm.
+xan vdda 0 clk fuse0 fuse1 fuse2 fuse3 fuse4 dec vb vexh vexl vrh vrl sdrv sin vout vout
++ channel_analog
 
-* DEVICE AND FLIP-FLOP LOAD
-xdut inp inn strobe out vdda 0 comparator
-xload 0 out vdda 0 0 vdda vdda q sky130_fd_sc_hd__dfrtp_1
+* DECISION LOAD
+* The SAR takes DEC into five gate inputs.
+xload1 dec 0 0 vddd vddd nc1 sky130_fd_sc_hd__inv_1
+xload2 dec 0 0 vddd vddd nc2 sky130_fd_sc_hd__inv_1
+xload3 dec 0 0 vddd vddd nc3 sky130_fd_sc_hd__inv_1
+xload4 dec 0 0 vddd vddd nc4 sky130_fd_sc_hd__inv_1
+xload5 dec 0 0 vddd vddd nc5 sky130_fd_sc_hd__inv_1
+
+.include mim_scale.spice
+.include cancel_code.spice
 
 .control
 set num_threads=1
 
-* TRIP POINT, 16 HALVINGS OF +-40 MV
-* The bounds are kept in shell variables because every tran opens a new plot.
-set low = -40e-3
-set high = 40e-3
-repeat 16
-  let middle = ($low + $high)/2
-  alterparam vfirst = $&middle
-  alterparam vsecond = $&middle
-  reset
-  tran 0.5n 1.2u 0 5n
-  meas tran out_level find v(out) at=1.15u
-  if out_level > 0.9
-    set high = "$&middle"
-  else
-    set low = "$&middle"
-  end
-end
-let offset_v = ($low + $high)/2
-let range_edge = 39e-3
-if abs(offset_v) < range_edge
-  let offset_mv = offset_v*1e3
-  print offset_mv
-else
-  echo "trip point outside the search range"
-end
-
-* DECISION TIME, 1 MV PAST THE TRIP POINT AFTER A LOW DECISION
-let step_low = offset_v - 10e-3
-let step_high = offset_v + 1e-3
-alterparam vfirst = $&step_low
-alterparam vsecond = $&step_high
+* BISECTION
+* One strobe a period. VEXL moves in the reset phase, after the decision has been read, and a
+* step of VEXL moves VOUT by about -Cs/Ci (2.6 times). The trip point is read as VOUT - VB
+* 10 ns before each strobe, because the strobe's own kickback moves both inputs after it.
 reset
-tran 0.1n 2.2u 0 2n
-meas tran out_first find v(out) at=1.4u
-meas tran out_second find v(out) at=2.15u
+save v(vout) v(vb) v(dec)
+set low = -5e-3
+set high = 5e-3
+set middle = 0
+set above_min = 1
+set below_max = -1
+set strobes = 7
+set k = 1
+stop when time > 21u
+tran 10n 142u 0 100n
+while $k <= $strobes
+  let t_read = $k*20u - 10n
+  let t_dec = $k*20u + 0.9u
+  let vout_now = -1
+  let vb_now = -1
+  let dec_now = -1
+  meas tran vout_now find v(vout) at=$&t_read
+  meas tran vb_now find v(vb) at=$&t_read
+  meas tran dec_now find v(dec) at=$&t_dec
+  let input_now = vout_now - vb_now
+  echo "strobe $k: VEXL shift $middle V, VOUT - VB $&input_now V, DEC $&dec_now V"
+  if dec_now > vdd_level/2
+    set low = "$middle"
+    if input_now < $above_min
+      set above_min = "$&input_now"
+    end
+  else
+    set high = "$middle"
+    if input_now > $below_max
+      set below_max = "$&input_now"
+    end
+  end
+  let shift = ($low + $high)/2
+  set middle = "$&shift"
+  let vexl_new = vexl_level + shift
+  alter vexl_src dc = $&vexl_new
+  let next = $k + 1
+  set k = "$&next"
+  let t_stop = $k*20u + 1u
+  set t_stop = "$&t_stop"
+  delete all
+  stop when time > $t_stop
+  resume
+end
 
-* The edge is timed only once both levels show it exists, so its measure cannot fail.
-if (out_first < 0.9) and (out_second > 0.9)
-  meas tran t_decide trig v(strobe) val=0.9 rise=2 targ v(out) val=0.9 rise=1 td=1.45u
-  let t_decide_ns = t_decide*1e9
-  print t_decide_ns
+* TRIP POINT
+* Both decisions must have been seen, the nearest high one above the nearest low one.
+let above = $above_min
+let below = $below_max
+let bracket_mv = 1000*(above - below)
+if above < 0.5 and below > -0.5 and bracket_mv > 0 and bracket_mv < 1
+  let offset_mv = 1000*(above + below)/2
+  print offset_mv bracket_mv
 else
-  echo "no low-to-high decision, no decision time"
+  echo "no trip point: the decisions did not bracket one within 1 mV"
 end
 .endc
 .end

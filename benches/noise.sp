@@ -29,7 +29,12 @@ if off_level < 0.05
   * .noise needs an AC value on its input source, or it stops with a misleading
   * convergence message.
   alter vb_src ac = 1
-  noise v(vout) vb_src dec 20 10 25k
+  * At 20 points a decade the last point below 25 kHz is 22.4 kHz, so the sweep stops at
+  * 25.2 kHz and its last point is 25.1 kHz.
+  noise v(vout) vb_src dec 20 10 25.2k
+  setplot noise1
+  set wr_vecnames
+  wrdata noise_spectrum.txt onoise_spectrum
   setplot noise2
   let vout_mv = 1000*onoise_total
   print vout_mv

@@ -26,10 +26,10 @@ if off_level < 0.05
   * i_out/v(gate) is -gm6 low down and gains 1/(Rz + 1/sCc) once Cc conducts
   alter vb_src ac = 1
   ac lin 1 1k 1k
-  let y_low = i(vmeter)/v(xchan.xopa.stage1)
+  let y_low = i(vmeter)/v(xchan.xan.xopa.stage1)
   set low_plot = $curplot
   ac lin 1 20meg 20meg
-  let y_high = i(vmeter)/v(xchan.xopa.stage1)
+  let y_high = i(vmeter)/v(xchan.xan.xopa.stage1)
   let y_comp = y_high - {$low_plot}.y_low
   let rz_ohm = real(1/y_comp)
   let gm6_ms = 1000*abs(real({$low_plot}.y_low))

@@ -21,8 +21,9 @@ save v(vout)
 tran 10n 40.02u 0 20n
 meas tran rst_end find v(vout) at=29.99u
 meas tran int_end find v(vout) at=39.99u
-set rst_end_value = "$&rst_end"
-set int_end_value = "$&int_end"
+set first_run = $curplot
+set wr_vecnames
+wrdata settling_vout.txt v(vout)
 
 * STRETCHED PHASES, FIVE TIMES LONGER
 alterparam tper=100u
@@ -33,8 +34,10 @@ meas tran rst_settled find v(vout) at=149.99u
 meas tran int_settled find v(vout) at=199.99u
 
 let step = abs(int_settled - rst_settled)
-let rst_pct = 100*abs($rst_end_value - rst_settled)/step
-let int_pct = 100*abs($int_end_value - int_settled)/step
+* The phase ends are read from the first run's plot, because a shell variable keeps only six
+* digits, about 0.001 % of the step.
+let rst_pct = 100*abs({$first_run}.rst_end - rst_settled)/step
+let int_pct = 100*abs({$first_run}.int_end - int_settled)/step
 print step rst_pct int_pct
 .endc
 .end

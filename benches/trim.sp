@@ -31,9 +31,9 @@ set num_threads=1
 * at 150 us, so its fifth decision lands at 250 us. The temperature is set after reset
 * because reset reloads the deck's own .temp.
 
-* The time step is held to 50 ns: against a 5 ns reference VOUT at the first three phase
-* ends at tt was within 0.08 mV (20 ns: 5 uV), against the 20 mV residual, and the run takes
-* two thirds of the time.
+* The time step is held to 100 ns. At tt, VOUT at the first three phase ends was within
+* 0.08 mV of a 5 ns reference at 50 ns, and the decisions and residuals of two samples at
+* 100 ns were within 0.11 mV of those at 50 ns, against the 20 mV residual.
 let search_end = 156u + drop*100u
 let first_decision = 70u + drop*100u
 set search_end_value = "$&search_end"
@@ -43,7 +43,8 @@ alterparam trim_on=1
 reset
 option temp=$&trim_temp_level
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vout) v(xchan.xcore.dec) i(vprobe)
-tran 10n $search_end_value 0 50n
+save v(clk) v(xchan.xcore.xan.strobe) v(xchan.xcore.xan.phi1) v(xchan.xcore.xan.phi2)
+tran 10n $search_end_value 0 100n
 
 let probe_search = 0
 meas tran probe_search find i(vprobe) at=1u
@@ -105,6 +106,21 @@ while step < 5
   echo "decision $&step: vout $&vout_step V, comparator $&dec_step V"
   let step = step + 1
 end
+
+* PHASES AT THE FIRST DECISION
+* CLK, the strobe and both phases every 0.5 ns around the first decision's strobe, for the
+* datasheet's timing plot.
+let t_strobe = first_decision - 10u
+let point = 0
+while point <= 140
+  let t_at = t_strobe - 5n + point*0.5n
+  meas tran clk_at find v(clk) at=$&t_at
+  meas tran strobe_at find v(xchan.xcore.xan.strobe) at=$&t_at
+  meas tran phi1_at find v(xchan.xcore.xan.phi1) at=$&t_at
+  meas tran phi2_at find v(xchan.xcore.xan.phi2) at=$&t_at
+  echo "timing $&t_at $&clk_at $&strobe_at $&phi1_at $&phi2_at"
+  let point = point + 1
+end
 if search_ok = 1
   print trim_code search_temp_c
 end
@@ -124,7 +140,7 @@ alterparam f3=$&bit3
 alterparam f4=$&bit4
 reset
 save v(vout) i(vprobe)
-tran 10n 20.02u 0 50n
+tran 10n 20.02u 0 100n
 let probe_hold = 0
 meas tran probe_hold find i(vprobe) at=1u
 let hold_temp_c = 27 + (-1e-3 / probe_hold - 1) * 1e3
@@ -143,7 +159,7 @@ alterparam f3=0
 alterparam f4=1
 reset
 save v(vout)
-tran 10n 20.02u 0 50n
+tran 10n 20.02u 0 100n
 let vout_untrimmed = -1
 meas tran vout_untrimmed find v(vout) at=19.99u
 let untrimmed_mv = 1000*(vout_untrimmed - vb_level)

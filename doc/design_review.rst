@@ -119,8 +119,6 @@ Review of the first cut
 The first cut was read again as at a design review and run against cases of its own outside
 CI: an RTL sweep of interrupted searches, trim runs with TRIM dropped and with reltol 1e-4,
 and the crossings target. The plan was then revised for the drawn core and read once more.
-DR11 (the comparator's offset in the channel) is taken up with the model and is not in this
-table yet.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +150,23 @@ table yet.
        and the code select use the synchronised TRIM. The trim bench allows two more periods.
      - ``sar_tb``: TRIM rising, TRIM falling and RST_N released 1 ps before, at and 1 ps after
        a falling edge, answers 16 and 5; ``trim.residual_mv`` at every corner
+   * - DR11
+     - CI's trim run of the first cut at tt, sample 3, decided low with VOUT 4.19 mV above VB,
+       while the comparator's own bench gave a sigma of 1.27 mV. In the drawn channel, with no
+       mismatch, the comparator trips at VOUT 1.88 mV above VB, where its own bench gives
+       0.00 mV. The strobe kicks both inputs in the first 0.2 ns of the decision: VB, fed
+       through the board's 50 ohm, rises 14 mV and VOUT, held by Ci, 5 mV. A sample number
+       also names a different comparator in two benches whose netlists differ, since the kit
+       draws mismatch in netlist order.
+     - minor
+     - ``comp_offset`` measures the comparator inside the channel's analog blocks (VOUT from
+       the op-amp, VB through the board's source, the strobe from the switches) by bisection
+       in one run, seven strobes, one a period, moving VEXL in each reset phase. The SAR is
+       left out, with the code from the fuse sources and DEC into five gate loads, because it
+       triples the run time. With no mismatch this agrees with the whole channel within
+       0.001 mV. No design change: the shift is inside the trim's budget.
+     - ``comp_offset.offset_mv`` over 30 samples (``comparator_offset``) and the model's
+       Monte Carlo (``mc``), which takes its mean and sigma
    * - DR12
      - At fast and hot on 1.62 V with cap low, INL was 0.176 % and the op-amp's gain 80.45 dB
        at the top of the swing, and the reset switch's PMOS leaked 8.5 nA from VOUT into INN.

@@ -59,14 +59,14 @@ module sar_tb;
     if (answer >= 0 && done === 1'b1 && code !== answer[4:0]) begin
       wrong_done++;
       failures++;
-      $display("FAIL DONE high on code %0d, answer %0d, at %0t ns", code, answer, $time);
+      $display("FAIL DONE high on code %0d, answer %0d, at %0d ns", code, answer, $time);
     end
   end
 
   task automatic check(input string what, input logic ok);
     if (ok !== 1'b1) begin
       failures++;
-      $display("FAIL %s: code %b done %b at %0t ns", what, code, done, $time);
+      $display("FAIL %s: code %b done %b at %0d ns", what, code, done, $time);
     end
   endtask
 

@@ -11,8 +11,9 @@ if ((${#missing[@]})); then
   apt-get install -y -q "${missing[@]}"
 fi
 
-python3 -m pip install -q --disable-pip-version-check pytest klayout
+python3 -m pip install -q --disable-pip-version-check pytest klayout matplotlib
 
-for tool in ngspice yosys iverilog magic signoff; do
+for tool in ngspice yosys iverilog magic openroad signoff; do
   command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH" >&2; exit 1; }
 done
+[[ -f "${FLOW_HOME:-}/Makefile" ]] || { echo "install.sh: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }

@@ -42,6 +42,26 @@ from the schematic unless a line says otherwise.
   50 ns. The first period of a transfer step agreed with the second within 8 uV, and a trim
   hold within 2 uV, so both now read the first period. The main job runs beside the sign-off
   in CI.
+- **Comparator offset measured away from the channel.** The first comparator bench ramped the
+  comparator alone between two 50 ohm sources and gave a sigma of 1.27 mV at tt, while a trim
+  run decided low with VOUT 4.19 mV above VB. In the channel the strobe's kickback lifts VB by
+  14 mV through the board's 50 ohm and VOUT by only 5 mV, because Ci holds it, so with no
+  mismatch the comparator trips at VOUT 1.88 mV above VB (its own bench: 0.00 mV). A sample
+  number did not name the same comparator in both benches either, because the kit draws
+  mismatch in netlist order. The bench now bisects the trip point inside the channel's analog
+  blocks, one strobe a period, and the old deck stays as benches/comparator_dev.sp. Left open:
+  in three samples at tt the bench, which leaves out the SAR, tripped 0.07, 0.43 and 0.44 mV
+  below the whole channel (whose VOUT at the first strobe agreed within 0.04 mV, so the op-amp
+  drew alike), while with no mismatch the two agree within 0.001 mV. The cause was not found.
+- **Noise band stopped short.** The noise sweep at 20 points a decade from 10 Hz to 25 kHz ends
+  on its last point below 25 kHz, which is 22.4 kHz, so the figure left out the top of the
+  band (0.126 mV against 0.129 mV over the whole band, at tt). The datasheet's plot script
+  found it when it checked the spectrum's span. The sweep now stops at 25.2 kHz, whose last
+  point is 25.1 kHz.
+- **Settling error read to six digits.** The settling bench carried each phase end across
+  the stretched run in a shell variable, which keeps six digits, about 0.001 % of the step.
+  At tt the integration error read 0.0023 % against 0.0028 % from the waveform. The phase
+  ends are now read from the first run's plot by name, at the seven digits that meas keeps.
 
 ## Circuits
 
@@ -120,3 +140,10 @@ from the schematic unless a line says otherwise.
   and the code select use the synchronised TRIM. `sar_tb` places TRIM and RST_N changes 1 ps
   before, at, and 1 ps after a falling edge. The trim bench's search now ends at 150 us, two
   periods later.
+- **SAR bench printed picoseconds as nanoseconds.** A failed check printed `%0t ns`, which
+  Icarus formats in the 1 ps precision, so 110.1 us read as 110100000 ns. It prints `$time`
+  in the bench's 1 ns unit now.
+- **Flow constraints left the asynchronous inputs unconstrained.** The first SDC gave TRIM,
+  RST_N and FUSE no input delay, so OpenSTA's check_setup reported the synchroniser's first
+  flip-flop as unconstrained. They now have a zero input delay ahead of their exceptions
+  (a bounded delay into the synchroniser for TRIM and RST_N, a false path for FUSE).
