@@ -112,7 +112,7 @@ end
 * datasheet's timing plot.
 let t_strobe = first_decision - 10u
 let point = 0
-while point <= 140
+while point <= 240
   let t_at = t_strobe - 5n + point*0.5n
   meas tran clk_at find v(clk) at=$&t_at
   meas tran strobe_at find v(xchan.xcore.xan.strobe) at=$&t_at

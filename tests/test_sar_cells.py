@@ -38,3 +38,9 @@ def test_library_names_every_sar_cell(config):
     used = netlist_cells(NETLIST.read_text())
     assert used - listed == set(), f"{config.name} leaves out {sorted(used - listed)}"
     assert listed - used == set(), f"{config.name} lists cells the SAR does not use: {sorted(listed - used)}"
+
+
+def test_model_bench_carries_every_library_cell():
+    config = tomllib.loads(CONFIGS[0].read_text())
+    model = next(bench for bench in config["bench"] if bench["name"] == "model")
+    assert set(config["library"]["cells"]) <= set(model["cell"])

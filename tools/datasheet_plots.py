@@ -34,7 +34,7 @@ ERROR_FLOOR_PCT = 1e-4
 
 # trim bench timing lines, which start 5 ns before CLK rises
 TIMING_LEAD = 5e-9
-TIMING_TRACES = (("CLK", 6.0), ("strobe", 4.0), ("phi1", 2.0), ("phi2", 0.0))
+TIMING_TRACES = (("CLK", 7.5), ("strobe", 5.0), ("phi1", 2.5), ("phi2", 0.0))
 
 
 class MissingData(Exception):
@@ -79,11 +79,14 @@ def netlist_kinds(run):
     """(extracted, schematic) cell names of the out folder that holds a run."""
     folder = run.parents[2] / "netlists"
     names = sorted(path.name[:-len(".spice")] for path in folder.glob("*.spice"))
-    names = [name for name in names if not name.startswith("sky130_")]
-    if not names:
+    blocks = [name for name in names if not name.startswith("sky130_")]
+    if not blocks:
         raise MissingData(f"{folder} lists no netlist, so the run's source is unknown")
-    extracted = [name for name in names if not name.endswith(".schematic")]
-    schematic = [name[:-len(".schematic")] for name in names if name.endswith(".schematic")]
+    extracted = [name for name in blocks if not name.endswith(".schematic")]
+    schematic = [name[:-len(".schematic")] for name in blocks if name.endswith(".schematic")]
+    cells = [name for name in names if name.startswith("sky130_fd_sc_") and not name.endswith(".schematic")]
+    if cells:
+        extracted.append(f"{len(cells)} standard cells")
     return extracted, schematic
 
 
@@ -321,7 +324,7 @@ def draw_timing(data, note, path, runs):
     for column, (label, offset) in enumerate(TIMING_TRACES, start=1):
         axes.plot(times, [row[column] + offset for row in rows], label=label)
     axes.set_xlabel("time from CLK rising (ns)")
-    axes.set_ylabel("V (each trace offset by 2 V)")
+    axes.set_ylabel("V (each trace offset by 2.5 V)")
     axes.set_yticks([])
     axes.set_title("Trim bench at tt: the strobe decides while phi2 still holds VOUT", fontsize=10)
     axes.grid(True, alpha=0.3)

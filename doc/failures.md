@@ -147,3 +147,20 @@ from the schematic unless a line says otherwise.
   RST_N and FUSE no input delay, so OpenSTA's check_setup reported the synchroniser's first
   flip-flop as unconstrained. They now have a zero input delay ahead of their exceptions
   (a bounded delay into the synchroniser for TRIM and RST_N, a false path for FUSE).
+
+## Model
+
+- **Gain read 30 dB low at ff.** The model's gain deck first read 75.6 dB at ff against
+  105.6 dB from `gain_sweep`. Its AC drive was on INP, so the op-amp's common-mode gain mixed
+  into v(out)/(v(inp) - v(inn)). The drive now enters through the DC path's source and INP
+  stays still.
+- **Model step high by 0.05 to 0.07 % at every corner.** About 15 to 20 fF joins INN to VOUT
+  besides Ci, most of it 14.9 fF of wiring in the extracted switches, and the replica plate
+  does not see it. The loop deck now measures the whole feedback capacitance (the reference's
+  charge over VOUT's step at 1 kHz), and the error fell to 0.002 to 0.022 %.
+- **Monte Carlo stopped outside the gain sweep.** A search's trial codes drive VOUT below VB,
+  under the bottom of the sweep, and the model refused to extrapolate. The sweep now starts
+  100 mV below VB.
+- **Half of Cc is no fault.** The planted compensation fault was first to draw four of Cc's
+  eight units, but the op-amp alone still kept 65.9 deg at worst on the schematic, so half of
+  Cc meets the 60 deg limit. The fault draws two of the eight.
