@@ -153,7 +153,7 @@ and the crossings target. The plan was then revised for the drawn core and read 
    * - DR11
      - CI's trim run of the first cut at tt, sample 3, decided low with VOUT 4.19 mV above VB,
        while the comparator's own bench gave a sigma of 1.27 mV. In the drawn channel, with no
-       mismatch, the comparator trips at VOUT 1.88 mV above VB, where its own bench gives
+       mismatch, the comparator trips at VOUT 1.9 to 2.5 mV above VB, where its own bench gives
        0.00 mV. The strobe kicks both inputs in the first 0.2 ns of the decision: VB, fed
        through the board's 50 ohm, rises 14 mV and VOUT, held by Ci, 5 mV. A sample number
        also names a different comparator in two benches whose netlists differ, since the kit
@@ -164,7 +164,9 @@ and the crossings target. The plan was then revised for the drawn core and read 
        in one run, seven strobes, one a period, moving VEXL in each reset phase. The SAR is
        left out, with the code from the fuse sources and DEC into five gate loads, because it
        triples the run time. With no mismatch this agrees with the whole channel within
-       0.001 mV. No design change: the shift is inside the trim's budget.
+       0.001 mV. The trip point moves up to 0.6 mV with the bisection's path, a memory of
+       earlier strobes whose cause was not found (listed in doc/failures.md). No design
+       change: the shift is inside the trim's budget.
      - ``comp_offset.offset_mv`` over 30 samples (``comparator_offset``) and the model's
        Monte Carlo (``mc``), which takes its mean and sigma
    * - DR12

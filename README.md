@@ -41,7 +41,10 @@ cancels. At 321.3 pF and code 16 the output is 1.38 V.
 | sar | rtl/sar.sv | TRIM synchroniser and five-decision search, synthesised by Yosys to sky130_fd_sc_hd into build/sar/sar.spice |
 
 The top level, cells/channel.spice, holds Ci and the estimated wire loads. It is not a listed
-cell, so the benches include it.
+cell, so the benches include it. Its subcircuit channel_analog holds every analog block and Ci,
+channel_core adds the SAR, and channel ties the op-amp's output to VOUT. The channel's
+configuration simulates the SAR's standard cells extracted from the kit's layouts, so the
+logic carries its junctions and wiring like the drawn blocks.
 
 ## Pins
 
@@ -69,6 +72,61 @@ fifth decision, eight periods in all. A low TRIM clears the search register, so 
 TRIM or RST_N interrupted starts again from the MSB and never ends on a decision taken from a
 period integrated with the FUSE code. DONE and the array's code select follow the
 synchronised TRIM, so DONE falls two falling edges after TRIM.
+
+## Model
+
+model/channel.py is the channel's behavioural model. It builds one period's output step from
+the charge equation, then adds the finite gain along the output swing (integrated over the
+step, with the feedback factor of the input node), slewing and the loop's exponential in
+both phases, the op-amp's offset and the reset switch's injection. It runs the trim search
+with the comparator's offset, one-sided as the logic is, and scales the output noise from
+`.noise` by the noise gain. Every parameter is printed by one of its block decks:
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| model/gain.spice | op-amp, bias; MIM replicas | gain at nine output levels, unit and plate capacitance, VB |
+| model/slew.spice | op-amp, bias | rising and falling slew rate as a follower |
+| model/loop.spice | analog channel, phases frozen | feedback capacitance with the layout's coupling, feedback factor, loop unity-gain frequency in reset and in integration, `.noise` |
+| model/injection.spice | analog channel, clocked | op-amp offset, reset injection, phase delays |
+| model/step.spice | whole channel | the transistor step at 321.3 pF with the code that cancels 63.9 pF |
+
+The `model` bench runs the five decks at its corner through the sign-off's header and
+netlist and prints step_error_pct, the model's step against the transistors' as a share of
+the step (VOUT at the end of phi2 minus VB). The `mc` bench runs the first four at tt and draws
+1,000 channels with a fixed seed. Each draw takes the comparator's trip point (mean 2.37 mV,
+sigma 1.40 mV, from `comp_offset` over 30 samples at tt on commit f356369), the op-amp's
+offset (sigma 0.848 mV) and the injection's spread (0.003 mV) from 30 mismatch samples of
+the injection deck at tt, and each MIM unit and plate from the kit's mismatch figure for
+cap_mim_m3_1 (a sigma of 2.8 % divided by the side in um), then trims and reads the residual at 63.9 pF.
+`make check` runs the model's tests (tests/test_model.py).
+
+## Comparator in the channel
+
+The comparator's strobe kicks both of its inputs. VB, fed through the board's 50 ohm, rises
+about 14 mV in the first 0.2 ns of a decision and VOUT, held by Ci, about 5 mV, so with no
+mismatch the comparator trips at VOUT 1.9 to 2.5 mV above VB, where it trips at 0.00 mV alone.
+`comp_offset` therefore measures the trip point inside channel_analog, with VOUT from the
+op-amp, VB through the board's source and the strobe from the switches. It bisects in one run,
+seven strobes a period apart, by moving VEXL in each reset phase, and reads VOUT - VB 10 ns
+before each strobe. The SAR is left out of that bench, with the code from the fuse sources
+and DEC loaded by five gates, because the SAR's cells triple a channel run's time. With no
+mismatch it agrees with the whole channel within 0.001 mV. The trip point depends on the
+bisection's path by up to 0.6 mV (with no mismatch at tt, 2.45 mV from the bench's +-5 mV
+start and 1.87 mV from a +-12 mV start), a memory of earlier strobes whose cause was not found
+(doc/failures.md).
+benches/comparator_dev.sp keeps the comparator's own deck, with its decision time.
+
+## Logic flow
+
+flow/run.py takes rtl/sar.sv through the stock OpenROAD flow on sky130hd (`make flow`, and
+the sign-off's `flow` bench). It times the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) libraries together with a 5 % derate, repairs hold to 0.1 ns, and prints the routing
+violations, the worst setup and hold slack of the two corners, and the core area. The
+constraints (flow/sar.sdc) time DEC from CLK rising (the comparator decides within 10 ns), let
+CODE and DONE settle within 10 ns of CLK falling (phi2 gates the array's bits), bound TRIM and
+RST_N into the synchroniser without hold checks, and take FUSE as static. The flow
+synthesises its own netlist from the same RTL, so its slack belongs to that netlist, not to
+the one that rtl/sar.tcl writes for the channel.
 
 ## Layout
 
@@ -193,7 +251,9 @@ project's tests:
     make check
 
 `make signoff` runs every configuration in signoff/. The project needs `signoff`, its
-sign-off command, on the PATH together with ngspice, Magic, Yosys and Icarus Verilog. Only a
+sign-off command, on the PATH together with ngspice, Magic, Yosys, Icarus Verilog and
+OpenROAD, with the OpenROAD flow scripts under FLOW_HOME; tools/install.sh adds pytest,
+klayout and matplotlib for Python. Only a
 run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
 every failed item stands in signoff/pending, which CI prints.
 
@@ -204,6 +264,8 @@ every failed item stands in signoff/pending, which CI prints.
 | `make check` | the tests under tests/ |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make sar-tb` | the self-checking SAR bench in Icarus |
+| `make flow` | the SAR through the stock OpenROAD flow, into build/flow |
+| `make datasheet-plots` | the datasheet's plots in doc/, from the channel's last sign-off run |
 | `make layout`, `make layout-png` | the GDS of the drawn cells, and their pictures in doc/ |
 | `make crossings` | the crossings outside CI (crossings/crossings.toml) |
 | `make pending` | prints signoff/pending |
@@ -213,3 +275,5 @@ every failed item stands in signoff/pending, which CI prints.
 - doc/design_review.rst holds the review of the plan, with the test or run that covers each
   finding.
 - doc/failures.md holds each design failure met so far, with its cause and fix.
+- doc/datasheet.md is the channel's datasheet, with its characteristics, plots, layouts and
+  the production trim.

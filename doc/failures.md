@@ -46,13 +46,16 @@ from the schematic unless a line says otherwise.
   comparator alone between two 50 ohm sources and gave a sigma of 1.27 mV at tt, while a trim
   run decided low with VOUT 4.19 mV above VB. In the channel the strobe's kickback lifts VB by
   14 mV through the board's 50 ohm and VOUT by only 5 mV, because Ci holds it, so with no
-  mismatch the comparator trips at VOUT 1.88 mV above VB (its own bench: 0.00 mV). A sample
+  mismatch the comparator trips at VOUT 1.9 to 2.5 mV above VB (its own bench: 0.00 mV). A sample
   number did not name the same comparator in both benches either, because the kit draws
   mismatch in netlist order. The bench now bisects the trip point inside the channel's analog
-  blocks, one strobe a period, and the old deck stays as benches/comparator_dev.sp. Left open:
-  in three samples at tt the bench, which leaves out the SAR, tripped 0.07, 0.43 and 0.44 mV
-  below the whole channel (whose VOUT at the first strobe agreed within 0.04 mV, so the op-amp
-  drew alike), while with no mismatch the two agree within 0.001 mV. The cause was not found.
+  blocks, one strobe a period, and the old deck stays as benches/comparator_dev.sp. Left open: the trip point depends
+  on the bisection's path by up to 0.6 mV, although each bracket closes to 0.2 mV. With no
+  mismatch at tt it is 1.87 mV from a +-12 mV start in eight strobes and 2.45 mV from the
+  bench's +-5 mV in seven, so the comparator keeps some memory of earlier strobes, whose cause
+  was not found. With the same bisection, the bench (which leaves out the SAR) agreed with the
+  whole channel within 0.001 mV with no mismatch, within 0.02 mV in two of three samples at tt,
+  and was 0.45 mV lower in the third.
 - **Noise band stopped short.** The noise sweep at 20 points a decade from 10 Hz to 25 kHz ends
   on its last point below 25 kHz, which is 22.4 kHz, so the figure left out the top of the
   band (0.126 mV against 0.129 mV over the whole band, at tt). The datasheet's plot script
