@@ -146,39 +146,50 @@ holds DRC in the kit's KLayout deck and in Magic, LVS, capacitance extraction, a
 the block alone on its extracted netlist: `opamp_loop` (phase margin with the channel's loads
 and feedback), `startup`, and `switch_settle` (the switches alone at 50 kHz with the
 channel's loads). In signoff/channel.toml the same three cells have their layout keys, so
-every channel bench simulates the extracted op-amp, bias and switches together. The top level,
-Ci, the reference array, the comparator and the SAR stay schematic, with the top level's wire
-estimates in cells/channel.spice.
+every channel bench simulates the extracted op-amp, bias and switches together, with the SAR's
+standard cells extracted from the kit's own layouts. The top level, Ci, the reference array
+and the comparator stay schematic, with the top level's wire estimates in cells/channel.spice.
 
 ## Results
 
-Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 1470dfe,
+Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 86e2db1,
 in ngspice 45 with the SKY130 models. In the channel's rows the op-amp, bias and switches are
-their extracted layouts (Magic, capacitance only), while the top level with its wire
-estimates, Ci, the reference array, the comparator and the SAR's standard cells are
-schematic (the kit's standard-cell SPICE carries no junction areas). Where a row has mismatch
-samples, the range or the worst of them is given.
+their extracted layouts (Magic, capacitance only) and so are the SAR's standard cells (from
+the kit's layouts), while the top level with its wire estimates, Ci, the reference array and
+the comparator are schematic. The model's rows come from the model, fed by its block decks on
+the same netlists. Where a row has mismatch samples, the range or the worst of them is given.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3819 | 1.3808 | 1.3816 | transfer |
 | slope (normalised) | 3.88 to 4.12 mV/pF | 3.9974 | 3.9970 | 3.9974 | transfer |
 | slope, raw | reported | 3.9974 | 4.5082 | 3.5715 | transfer |
-| inl | at most 0.2 % | 0.0017 | 0.0026 | 0.0046 | transfer |
-| residual, 8 samples | at most 20 mV | 3.3 to 8.5 | 0.2 to 7.0 | 4.5 to 8.3 | trim |
-| untrimmed (code 16), 8 samples | reported | 3.2 to 5.2 | 40.8 to 42.8 | -29.9 to -28.0 | trim |
-| residual_interrupted (own row, TRIM dropped after the first decision) | at most 20 mV | 4.09 | | | trim |
-| settle_reset | at most 0.1 % | 0.00023 | 0.00009 | 0.00037 | settling |
-| settle_integrate | at most 0.1 % | 0.0023 | 0.0021 | 0.0076 | settling |
+| inl | at most 0.2 % | 0.0024 | 0.0026 | 0.0052 | transfer |
+| residual, 8 samples | at most 20 mV | 3.2 to 8.5 | 0.2 to 7.0 | 4.5 to 8.4 | trim |
+| untrimmed (code 16), 8 samples | reported | 3.2 to 5.2 | 40.8 to 42.7 | -29.9 to -28.0 | trim |
+| residual_interrupted (own row, TRIM dropped after the first decision) | at most 20 mV | 4.06 | | | trim |
+| settle_reset | at most 0.1 % | 0.00018 | 0.00006 | 0.00036 | settling |
+| settle_integrate | at most 0.1 % | 0.0028 | 0.0021 | 0.0074 | settling |
 | phase_margin, worst of four cases | at least 60 deg | 82.3 | 77.7 | 83.1 | loop |
 | rz_gm2 | at least 1 | 39.2 | 32.9 | 43.2 | rz |
 | startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | startup |
-| noise | at most 0.5 mV rms | 0.126 | | | noise |
+| noise, 10 Hz to 25 kHz | at most 0.5 mV rms | 0.129 | | | noise |
 | supply_current | at most 1.2 mA | 0.845 | | | supply |
-| comparator_offset, sigma of 30 | reported (budget 4 mV) | 1.27 | | | comp_offset |
+| comparator_offset in the channel, sigma of 30 (mean 2.37 mV) | reported (budget 4 mV) | 1.40 | | | comp_offset |
+| model_agreement (model) | at most 1 % | 0.0024 | 0.022 | 0.0066 | model |
+| mc_yield, 1,000 draws (model; residual mean 4.36 mV, worst 10.35 mV) | at least 99 % (stretch) | 100 | | | mc |
 | opamp_gain (own stretch row) | at least 80 dB | 113.0 | 92.4 | 105.6 | gain_sweep |
 | logic_bench, failures | 0 | 0 | | | sar_tb |
 | logic_reset, unknown outputs | 0 | 0 | | | sar_tb |
+| flow_routing, violations | 0 | 0 | | | flow |
+| flow_setup, worst of slow and fast | at least 0 ns | 6.011 | | | flow |
+| flow_hold, worst of slow and fast | at least 0 ns | 0.207 | | | flow |
+| area_logic, core area | reported | 1,350 um2 | | | flow |
+
+In the model bench the model's step at 321.3 pF was 1.03189, 1.16230 and 0.92162 V against
+the transistors' 1.03191, 1.16256 and 0.92168 V at tt, ss and ff. The sign-off noted that the
+operating points of comp_offset and noise converged only by ngspice's transient fallback. In
+comp_offset the comparator is then reset by its strobe for 10 us before its first decision.
 
 The drawn blocks' own configurations, on their extracted netlists alone, in the same run:
 
@@ -188,12 +199,16 @@ The drawn blocks' own configurations, on their extracted netlists alone, in the 
 | bias | startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | SIGNOFF PASS |
 | switches | switch_settle error | at most 0.1 % | 0.0024 | 0.0003 | 0.0021 | SIGNOFF PASS |
 
-Every planted fault listed was caught in that run. With the start-up kick device removed from
-the schematic and the layout script, the start-up bench printed no time in 3 of 6 runs, in
-the bias's configuration and in the channel's. With Ci drawn 10 % large, function_tt fell to
-1.288 V. With one input-pair unit of the op-amp wired to the other side, LVS found xin_p at
-300 um and xin_n at 500 um. The channel ends SIGNOFF OPEN because the model and the SAR's flow are not built yet
-(signoff/pending).
+The channel ended SIGNOFF PASS, with every row met and five planted faults caught across the
+configurations:
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| start-up kick device removed from the bias's schematic and layout script (tests/faults/no_startup.patch) | bias, channel | startup: no start-up time printed |
+| Ci drawn 10 % large (ci_oversize.patch) | channel | function_tt |
+| decision's sense inverted in rtl/sar.sv (sar_decision_inverted.patch) | channel | logic_bench |
+| one input-pair unit of the op-amp wired to the other side (opamp_input_unit_swapped.patch) | opamp | LVS |
+| Cc drawn as two of its eight units (opamp_cc_two_units.patch), which moves the model's loop bandwidth and slew rate | opamp | phase_margin in reset |
 
 The noise figure is an estimate from `.noise` with the integrator frozen in phi2 and no
 credit for the reset, because ngspice has no periodic noise analysis.
@@ -216,30 +231,35 @@ hot crossings and 25.5 uA at ff and -40 C (signoff/pending, crossing_bias_floor)
 
 ## Bench times
 
-CI prints each bench's wall time, read from the run folders by tools/bench_times.py. With the
-op-amp, bias and switches extracted, a whole-channel period takes about 1.5 times as long as
-on the schematic, because Magic extracts every finger as its own device (271 devices in the
-op-amp against 27). The table gives the wall times that `.ci/run` printed on a clean clone of
-commit 1470dfe, on 8 cores with one ngspice thread a run:
+CI prints each bench's wall time, read from the run folders by tools/bench_times.py. A
+whole-channel period takes about 20 s of one core with the op-amp, bias and switches
+extracted (Magic extracts every finger, 271 devices in the op-amp against 27), and the SAR's
+standard cells take about two thirds of it, which is why comp_offset leaves the SAR out. The
+trim bench steps at 100 ns. The table gives the wall times that `.ci/run` printed on a clean
+clone of commit 86e2db1, on 8 cores with one ngspice thread a run:
 
 | Bench | Runs | Total s | Longest run s |
 |---|---|---|---|
-| trim | 25 (8 samples at 3 corners, one interrupted search) | 6886 | 309 |
-| transfer | 3 | 634 | 227 |
-| loop | 12 | 393 | 87 |
-| settling | 3 | 374 | 130 |
-| comp_offset | 30 | 121 | 5 |
-| rz | 3 | 75 | 41 |
-| supply | 1 | 56 | 56 |
-| noise | 1 | 32 | 32 |
-| gain_sweep | 3 | 29 | 14 |
-| startup | 6 | 10 | 2 |
+| trim | 25 (8 samples at 3 corners, one interrupted search) | 6131 | 275 |
+| comp_offset | 30 | 1235 | 49 |
+| transfer | 3 | 661 | 233 |
+| settling | 3 | 482 | 164 |
+| loop | 12 | 464 | 100 |
+| model | 3 | 185 | 70 |
+| supply | 1 | 97 | 97 |
+| rz | 3 | 80 | 46 |
+| noise | 1 | 70 | 70 |
+| flow | 1 | 57 | 57 |
+| gain_sweep | 3 | 35 | 17 |
+| mc | 1 | 26 | 26 |
+| startup | 6 | 11 | 2 |
 | sar_tb | 1 | under 1 | under 1 |
 
-The channel's sign-off took 1443 s, of which the planted faults took 134 s. The op-amp's,
-bias's and switches' configurations took 17, 9 and 14 s. The whole CI job took 26 minutes
-against an aim of 30, with the main job (the transfer bench at tt) running beside the
-sign-off.
+The channel's sign-off took 1549 s, of which the planted faults took 138 s. Its last few
+minutes ran the interrupted search alone, the longest run, which the sign-off starts last.
+The bias's, op-amp's and switches' configurations took 8, 26 and 14 s. The whole CI job took
+28.0 minutes (1679 s) against an aim of 30, with the main job (the transfer bench at tt)
+running beside the sign-off.
 
 ## Use
 
