@@ -43,8 +43,10 @@ set above_min = 1
 set below_max = -1
 set strobes = 7
 set k = 1
+let t_end = $strobes*20u + 2u
+set t_end = "$&t_end"
 stop when time > 21u
-tran 10n 142u 0 100n
+tran 10n $t_end 0 100n
 while $k <= $strobes
   let t_read = $k*20u - 10n
   let t_dec = $k*20u + 0.9u
