@@ -5,20 +5,28 @@ JOBS ?= 8
 export TMPDIR ?= /tmp
 
 SAR_NETLIST := build/sar/sar.spice
+SAR_COSIM := build/sar/sar_cosim.so
 
 .PHONY: all setup sar sar-tb flow gmid layout layout-png datasheet-plots transfer test check signoff pending crossings clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := opamp bias switches
+LAYOUT_CELLS := opamp bias switches comparator refarray ci
 
 all: sar gmid layout
 
 # BUILD
-sar: $(SAR_NETLIST)
+sar: $(SAR_NETLIST) $(SAR_COSIM)
 
 $(SAR_NETLIST): rtl/sar.sv rtl/sar.tcl
 	mkdir -p build/sar
 	yosys -q -c rtl/sar.tcl
+
+# The RTL as a Verilator model for ngspice's d_cosim (the trim bench's search). ngspice's
+# vlnggen script names the library after the first source and builds it in the current folder.
+$(SAR_COSIM): rtl/sar.sv rtl/sar_cosim.v
+	mkdir -p build/sar
+	cd build/sar && ngspice vlnggen ../../rtl/sar_cosim.v ../../rtl/sar.sv > vlnggen.log 2>&1
+	test -f $@
 
 gmid:
 	$(PYTHON) char/gmid.py build/gmid

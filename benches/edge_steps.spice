@@ -1,6 +1,9 @@
 * Breakpoints every 20 ps from 0.4 to 2.4 ns into each 2 ns edge of the board clock keep the
 * time step short while the SAR flip-flops switch. With steps of about 0.2 ns the solver left
 * a flip-flop in the wrong state and the search went astray.
+* Gear integration, because the trapezoidal rule rings by about 19 uV from step to step on
+* VOUT in reset at ff.
+.option method=gear
 vstep step 0 pwl(
 + 0 0 10u 0 10.00040u 0 10.00042u 1m 10.00044u 0 10.00046u 1m 10.00048u 0 10.00050u 1m
 + 10.00052u 0 10.00054u 1m 10.00056u 0 10.00058u 1m 10.00060u 0 10.00062u 1m 10.00064u 0 10.00066u 1m

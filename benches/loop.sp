@@ -12,7 +12,7 @@ Op-amp loop gain in the channel, phases frozen, Tian probe at the op-amp output
 .option gmin=1e-15
 
 xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
-+ vb vexh vexl vrh vrl sdrv sin vout opout channel_core
++ vb vexh vexl vrh vrl sdrv sin vout opout channel_core_fused
 
 * probe between the op-amp output and VOUT
 vprobe vout opout dc 0 ac 1

@@ -10,7 +10,7 @@ Output noise at 321.3 pF, integrator frozen in phi2, no credit for the reset
 .option gmin=1e-15
 
 xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
-+ vb vexh vexl vrh vrl sdrv sin vout channel
++ vb vexh vexl vrh vrl sdrv sin vout channel_fused
 
 .control
 set num_threads=1

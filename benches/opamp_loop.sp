@@ -34,13 +34,9 @@ vprobe vout opout dc 0 ac 1
 iinj 0 opout dc 0 ac 0
 
 * FEEDBACK
-* Ci as five 5 pF plates, and a copy of the reset switch's NMOS, on in reset and off in
+* Ci, and a copy of the reset switch's NMOS, on in reset and off in
 * integration.
-xci1 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci2 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci3 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci4 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci5 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xci inn vout 0 ci
 xreset inn phi1 vout 0 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * INPUT NODE

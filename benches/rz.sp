@@ -9,7 +9,7 @@ Nulling resistor against the second stage, op-amp output held by a large capacit
 .option gmin=1e-15
 
 xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
-+ vb vexh vexl vrh vrl sdrv sin vout opout channel_core
++ vb vexh vexl vrh vrl sdrv sin vout opout channel_core_fused
 
 * output current meter and hold
 vmeter opout vout dc 0

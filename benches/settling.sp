@@ -2,6 +2,7 @@ Channel settling at full scale, each phase against a stretched one
 .include board.spice
 .include sensor.spice
 .include ../cells/channel.spice
+.include edge_steps.spice
 .include mim_scale.spice
 .include cancel_code.spice
 
@@ -9,7 +10,7 @@ Channel settling at full scale, each phase against a stretched one
 .option gmin=1e-15
 
 xchan vdda vddd 0 clk rst_n trim fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 done
-+ vb vexh vexl vrh vrl sdrv sin vout channel
++ vb vexh vexl vrh vrl sdrv sin vout channel_fused
 
 .control
 set num_threads=1

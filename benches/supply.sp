@@ -2,6 +2,7 @@ Channel supply current while running at 50 kHz
 .include board.spice
 .include sensor.spice
 .include ../cells/channel.spice
+.include edge_steps.spice
 
 .param csens=321.3p f4=1
 

@@ -48,11 +48,7 @@ cdec dec 0 10f
 rsin sin inn 1
 cop_in inn 0 1p
 cw_inn inn 0 300f
-xci1 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci2 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci3 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci4 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci5 inn vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xci inn vout 0 ci
 
 * OP-AMP OUTPUT
 * The follower holds VOUT at VB in reset with about 1/gm6 of output resistance. With the

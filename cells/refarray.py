@@ -6,6 +6,8 @@ from pathlib import Path
 UNIT_SIDE = 6.92  # (w + 0.15)(l + 0.15) at 2 fF/um2 is 0.1 pF at tt
 FIXED_UNITS = 48
 BITS = 5
+DUMMY_UNITS = 42  # ring of 40 around the 9 x 9 grid, and the grid's two spare places
+FINGER = 4.0  # widest finger that the switch rows hold
 
 
 def geometry(width, fingers):
@@ -46,7 +48,7 @@ def nand(name, out, a, b, reason="min gate"):
 
 
 def fingers_for(width):
-    return max(1, int(round(width / 12.0)) // 2 * 2) if width > 12 else 1
+    return max(1, int(-(-width // FINGER)))
 
 
 def switches(tag, units, plate, high, high_b, low, low_b):
@@ -96,6 +98,11 @@ def main():
                           "l%d" % bit, "lb%d" % bit)
         lines += capacitors(str(bit), units, "bp%d" % bit)
         lines.append("")
+
+    lines.append("* DUMMIES")
+    lines += ["Xcd_%02d VSS VSS sky130_fd_pr__cap_mim_m3_1 w=%s l=%s"
+              % (index, number(UNIT_SIDE), number(UNIT_SIDE)) for index in range(DUMMY_UNITS)]
+    lines.append("")
 
     lines.append(".ends refarray")
     Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")

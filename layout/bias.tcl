@@ -1,47 +1,47 @@
+source ../../layout/draw.tcl
+
+# DC PATH CURRENTS
+# Branch currents in mA of the extracted bias (build/extracted/bias.spice) at ff, 1.98 V and
+# 85 C, with the op-amp's bias diode on IOPA, read at the end of a 200 us transient. The bias
+# draws 23.6 uA from VDDA and returns 33.9 uA to VSS.
+set i_reference 0.00393
+set i_degenerated 0.00094
+set i_output 0.00511
+set i_nb_pmos 0.00589
+set i_pg_pmos 0.00567
+set i_pg 0.01133
+set i_startup 0.00052
+
 # HELPERS
-# Every coordinate is in um on the 5 nm grid, with the centre of the NMOS row at y = 0.
+# Every coordinate is in um, with the centre of the NMOS row at y = 0.
 
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# A contact with its metal on both sides grown to the kit's enclosure in every direction
-proc via {layer x y} {
+# Two-cut via1 or via2 on a DC path, with pads on both metals, stacked in y (v) or in x (h).
+proc dc_via {name layer x y current {direction v}} {
     if {$layer eq "via1"} {
-        set cut 0.26
-        set lower metal1
-        set upper metal2
-        set pad 0.32
+        lassign {metal1 metal2 0.26 0.58 0.03} lower upper narrow long margin
     } else {
-        set cut 0.28
-        set lower metal2
-        set upper metal3
-        set pad 0.37
+        lassign {metal2 metal3 0.28 0.68 0.045} lower upper narrow long margin
     }
-    foreach {metal size} [list $lower $pad $upper $pad $layer $cut] {
-        set half [expr {$size / 2.0}]
-        rect $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc wire {layer x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    if {$y1 == $y2} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    if {$direction eq "v"} {
+        set half_x [expr {$narrow / 2.0}]
+        set half_y [expr {$long / 2.0}]
     } else {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+        set half_x [expr {$long / 2.0}]
+        set half_y [expr {$narrow / 2.0}]
     }
+    foreach metal [list $lower $upper] {
+        rect $metal [expr {$x - $half_x - $margin}] [expr {$y - $half_y - $margin}] \
+            [expr {$x + $half_x + $margin}] [expr {$y + $half_y + $margin}]
+    }
+    junction $name $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
+        [expr {$x + $half_x}] [expr {$y + $half_y}] $current
 }
 
 # DEVICE PLACEMENT
-# Each device is one finger with its own guard ring and one gate contact on top. The offsets
-# below are those of the kit generator's cells: the channel sits 0.155 um (NMOS) or 0.18 um
-# (PMOS) below the cell centre, and the gate's metal pad 0.16 um or 0.205 um above the channel.
+# Each device is one finger with its own guard ring, contacted on all four sides, and one gate
+# contact on top. The offsets below are those of the kit generator's cells: the channel sits
+# 0.155 um (NMOS) or 0.18 um (PMOS) below the cell centre, and the gate's metal pad 0.16 um or
+# 0.205 um above the channel.
 
 set generated [dict create]
 set devices [dict create]
@@ -50,7 +50,8 @@ proc place {name model x y w l} {
     global generated devices
     set key "$model $w $l"
     if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 topc 1 botc 0]
+        dict set generated $key [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 \
+            glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 0]
     }
     box values 0 0 0 0
     getcell [dict get $generated $key] child 0 0 parent [grid $x]um [grid $y]um
@@ -106,18 +107,36 @@ proc tie {name side} {
     }
 }
 
-# via1 on the gate pad, returns the via's centre y
-proc gate_via {name} {
+# via1 on the gate pad, returns the via's centre y; a diode's pad carries its drain current
+proc gate_via {name {current 0}} {
     set x [field $name x]
     set bottom [field $name padbottom]
-    rect metal1 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.45}]
-    via via1 $x [expr {$bottom + 0.23}]
-    return [expr {$bottom + 0.23}]
+    set y [expr {$bottom + 0.23}]
+    if {$current > 0} {
+        rect metal1 [expr {$x - 0.35}] $bottom [expr {$x + 0.35}] [expr {$bottom + 0.45}]
+        dc_via "$name pad" via1 $x $y $current h
+    } else {
+        rect metal1 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.45}]
+        stack $x $y metal1 metal2
+    }
+    return $y
 }
 
 # via1 on a diffusion stripe
-proc stripe_via {name side y} {
-    via via1 [stripe $name $side] $y
+proc stripe_via {name side y {current 0}} {
+    if {$current > 0} {
+        dc_via "$name $side" via1 [stripe $name $side] $y $current
+    } else {
+        stack [stripe $name $side] $y metal1 metal2
+    }
+}
+
+# Ring side strapped to its rail: contacts along the side's li short of the corners, under a
+# metal1 strap that runs on to the rail.
+proc ring_strap {x y1 y2 rail_y} {
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $rail_y) - 0.115}] \
+        [expr {$x + 0.115}] [expr {max($y2, $rail_y) + 0.115}]
 }
 
 # TOP CELL
@@ -152,8 +171,14 @@ set row_left [expr {-$nmos_pitch / 2.0}]
 set row_right [expr {$nmos_last * $nmos_pitch + $nmos_pitch / 2.0}]
 set spine_x -4.0
 rect li1 [expr {$row_left + 0.085}] [expr {$vss_rail - 0.085}] [expr {$row_right - 0.085}] [expr {$vss_rail + 0.085}]
-rect viali [expr {$row_left + 0.085}] [expr {$vss_rail - 0.085}] [expr {$row_right - 0.085}] [expr {$vss_rail + 0.085}]
+rect mcon [expr {$row_left + 0.085}] [expr {$vss_rail - 0.085}] [expr {$row_right - 0.085}] [expr {$vss_rail + 0.085}]
 rect metal1 [expr {$spine_x - 0.3}] [expr {$vss_rail - 0.115}] [expr {$row_right - 0.025}] [expr {$vss_rail + 0.115}]
+
+# row ring's outer sides down to the rail
+set nmos_ring_top [field n0 ringtop]
+foreach x [list $row_left $row_right] {
+    ring_strap $x [expr {-$nmos_ring_top + 0.3}] [expr {$nmos_ring_top - 0.3}] $vss_rail
+}
 
 set iopa_y -5.0
 set rs_y -2.0
@@ -173,16 +198,16 @@ foreach kind $nmos_order {
         A {
             extend $name left $vss_rail
             tie $name right
-            set gate_y [gate_via $name]
+            set gate_y [gate_via $name $i_reference]
         }
         B {
-            stripe_via $name left $rs_y
-            stripe_via $name right $pg_y
+            stripe_via $name left $rs_y $i_degenerated
+            stripe_via $name right $pg_y $i_degenerated
             set gate_y [gate_via $name]
         }
         C {
             extend $name left $vss_rail
-            stripe_via $name right $iopa_y
+            stripe_via $name right $iopa_y $i_output
             set gate_y [gate_via $name]
             if {$first_c < 0} {set first_c $unit}
             set last_c $unit
@@ -192,9 +217,10 @@ foreach kind $nmos_order {
 }
 set first_active_x [field n1 x]
 set last_active_x [field n[expr {$nmos_last - 1}] x]
-wire metal2 [stripe n$first_c right] $iopa_y [stripe n$last_c right] $iopa_y $bus_width
-wire metal2 [stripe n1 left] $rs_y [expr {$row_right + 1.5}] $rs_y $bus_width
-wire metal2 [stripe n1 left] $pg_y [stripe n[expr {$nmos_last - 1}] right] $pg_y $bus_width
+set half_bus [expr {$bus_width / 2.0}]
+hwire metal2 [expr {[stripe n$first_c right] - $half_bus}] [expr {[stripe n$last_c right] + $half_bus}] $iopa_y $bus_width
+hwire metal2 [expr {[stripe n1 left] - $half_bus}] [expr {$row_right + 1.5 + $half_bus}] $rs_y $bus_width
+hwire metal2 [expr {[stripe n1 left] - $half_bus}] [expr {[stripe n[expr {$nmos_last - 1}] right] + $half_bus}] $pg_y $bus_width
 rect metal2 [expr {$first_active_x - 0.3}] [expr {$gate_y - 0.21}] [expr {$last_active_x + 0.3}] [expr {$gate_y + 0.21}]
 set nb_gate_y $gate_y
 
@@ -205,15 +231,22 @@ set resistor_y -16.0
 set resistor_length 20.8
 set resistor_half [expr {$resistor_length / 2.0 + 1.0}]
 box values 0 0 0 0
-getcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $resistor_length guard 1] 90 child 0 0 parent [grid $row_centre]um [grid $resistor_y]um
+getcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $resistor_length guard 1 \
+    glc 1 grc 1 gtc 1 gbc 1] 90 child 0 0 parent [grid $row_centre]um [grid $resistor_y]um
 identify xrs
 set resistor_left [expr {$row_centre - $resistor_half}]
 set resistor_right [expr {$row_centre + $resistor_half}]
 rect metal1 [expr {$resistor_left - 0.4}] [expr {$resistor_y + 0.3}] [expr {$resistor_left + 0.4}] $vss_rail
-via via1 $resistor_right $resistor_y
+dc_via "xrs rs" via1 $resistor_right $resistor_y $i_pg
 set detour_x [expr {$row_right + 1.2}]
-wire metal2 $resistor_right $resistor_y $detour_x $resistor_y 0.4
-wire metal2 $detour_x $resistor_y $detour_x $rs_y 0.4
+hwire metal2 [expr {$resistor_right - 0.2}] [expr {$detour_x + 0.2}] $resistor_y 0.4
+vwire metal2 $detour_x [expr {$resistor_y - 0.2}] [expr {$rs_y + 0.2}] 0.4
+
+# resistor's ring, both ends to the rail
+set resistor_ring_x [expr {$resistor_half + 1.645}]
+foreach x [list [expr {$row_centre - $resistor_ring_x}] [expr {$row_centre + $resistor_ring_x}]] {
+    ring_strap $x [expr {$resistor_y - 1.1}] [expr {$resistor_y + 1.1}] $vss_rail
+}
 
 # PMOS PAIR
 # A xmp1, B xmp2, D dummy, split into two units each and placed ABBA.
@@ -241,13 +274,13 @@ foreach kind $pmos_order {
         }
         A {
             extend $name left $vdda_rail
-            stripe_via $name right $nb_y
+            stripe_via $name right $nb_y $i_nb_pmos
             set pg_gate_y [gate_via $name]
         }
         B {
             extend $name left $vdda_rail
             tie $name right
-            set pg_gate_y [gate_via $name]
+            set pg_gate_y [gate_via $name $i_pg_pmos]
         }
     }
     incr unit
@@ -269,77 +302,95 @@ set pmos_left [expr {[field p0 x] - $pmos_pitch / 2.0}]
 set pmos_right [expr {[field p$pmos_last x] + $pmos_pitch / 2.0}]
 set pullup_left [expr {$pullup_x - 10.715}]
 set pullup_right [expr {$pullup_x + 10.715}]
-rect viali [expr {$pmos_left + 0.085}] [expr {$vdda_rail - 0.085}] [expr {$pmos_right - 0.085}] [expr {$vdda_rail + 0.085}]
-rect viali [expr {$pullup_left + 0.085}] [expr {$vdda_rail - 0.085}] [expr {$pullup_right - 0.085}] [expr {$vdda_rail + 0.085}]
+rect mcon [expr {$pmos_left + 0.085}] [expr {$vdda_rail - 0.085}] [expr {$pmos_right - 0.085}] [expr {$vdda_rail + 0.085}]
+rect mcon [expr {$pullup_left + 0.085}] [expr {$vdda_rail - 0.085}] [expr {$pullup_right - 0.085}] [expr {$vdda_rail + 0.085}]
 rect metal1 [expr {$pullup_left - 0.085}] [expr {$vdda_rail - 0.115}] [expr {$pmos_right + 0.085}] [expr {$vdda_rail + 0.115}]
 extend xmspa left $vdda_rail
 
+# well rings' outer sides down to the rail
+set pmos_ring_top [field p0 ringtop]
+foreach x [list $pmos_left $pmos_right] {
+    ring_strap $x [expr {$vdda_rail + 0.3}] [expr {$pmos_ring_top - 0.3}] $vdda_rail
+}
+set pullup_ring_top [field xmspb ringtop]
+foreach x [list $pullup_left $pullup_right] {
+    ring_strap $x [expr {$vdda_rail + 0.3}] [expr {$pullup_ring_top - 0.3}] $vdda_rail
+}
+
 # VSS SPINE
-# Runs up the left edge from the NMOS rail to the start-up devices.
+# Runs up the left edge from the NMOS rail to the start-up devices. The pull-up gates reach it
+# on metal2, over the strap of their ring.
 set sense_vss_y [expr {$sense_y + 1.3}]
 rect metal1 [expr {$spine_x - 0.3}] $vss_rail [expr {$spine_x + 0.3}] [expr {$sense_vss_y + 0.2}]
 foreach name {xmspa xmspb} {
-    rect metal1 $spine_x [field $name padbottom] [expr {$pullup_left + 0.8}] [field $name padtop]
+    set y [expr {([field $name padbottom] + [field $name padtop]) / 2.0}]
+    stack $spine_x $y metal1 metal2
+    stack [expr {$pullup_left + 1.7}] $y metal1 metal2
+    hwire metal2 $spine_x [expr {$pullup_left + 1.7}] $y 0.3
 }
-via via1 $spine_x $sense_vss_y
-stripe_via xmsd left $sense_vss_y
-wire metal2 $spine_x $sense_vss_y [stripe xmsd left] $sense_vss_y 0.3
+dc_via "VSS spine" via1 $spine_x $sense_vss_y $i_startup
+stripe_via xmsd left $sense_vss_y $i_startup
+hwire metal2 $spine_x [stripe xmsd left] $sense_vss_y 0.3
 
 # SU AND SU_MID
-set su_mid_x [expr {[stripe xmspa right] + 0.5}]
-rect metal1 [stripe xmspa right] [expr {[field xmspa bottom] + 0.15}] [expr {$su_mid_x + 0.15}] [expr {[field xmspa bottom] + 0.4}]
-rect metal1 [stripe xmspb right] [expr {[field xmspb bottom] + 0.15}] [expr {$su_mid_x + 0.15}] [expr {[field xmspb bottom] + 0.4}]
-rect metal1 [expr {$su_mid_x - 0.15}] [expr {[field xmspa bottom] + 0.15}] [expr {$su_mid_x + 0.15}] [expr {[field xmspb bottom] + 0.4}]
+# su_mid joins the pull-ups' facing stripes straight across their shared ring side, clear of
+# the ring's right strap.
+set su_mid_x [expr {[stripe xmspa right] + 0.135}]
+rect metal1 [expr {$su_mid_x - 0.15}] [expr {[field xmspa bottom] + 0.1}] [expr {$su_mid_x + 0.15}] [expr {[field xmspb top] - 0.1}]
 
-set su_y [expr {[field xmspb bottom] + 0.27}]
+set su_y [expr {[field xmspb bottom] + 0.22}]
 set su_riser_x [expr {$sense_x + 0.95}]
-stripe_via xmspb left $su_y
-stripe_via xmsd right $su_y
-wire metal2 [stripe xmspb left] $su_y [expr {$su_riser_x + 0.15}] $su_y 0.3
+stripe_via xmspb left $su_y $i_startup
+stripe_via xmsd right $su_y $i_startup
+hwire metal2 [stripe xmspb left] [expr {$su_riser_x + 0.3}] $su_y 0.3
 
 # NB BETWEEN THE ROWS
-wire metal2 $row_centre $nb_gate_y $row_centre $nb_y 0.4
-wire metal2 [expr {[field p0 x] + 1.2}] $nb_y [stripe p[expr {$pmos_last - 1}] right] $nb_y $bus_width
+vwire metal2 $row_centre [expr {$nb_gate_y - 0.2}] [expr {$nb_y + 0.2}] 0.4
+hwire metal2 [expr {[field p0 x] + 1.2 - $half_bus}] [expr {[stripe p[expr {$pmos_last - 1}] right] + $half_bus}] $nb_y $bus_width
 set sense_gate_y [gate_via xmsd]
-wire metal2 $sense_x $sense_gate_y [expr {[field p0 x] + 1.2}] $sense_gate_y 0.3
-wire metal2 [expr {[field p0 x] + 1.2}] $sense_gate_y [expr {[field p0 x] + 1.2}] $nb_y 0.3
+hwire metal2 [expr {$sense_x - 0.15}] [expr {[field p0 x] + 1.35}] $sense_gate_y 0.3
+vwire metal2 [expr {[field p0 x] + 1.2}] [expr {$nb_y - 0.15}] [expr {$sense_gate_y + 0.15}] 0.3
 
 # PG BETWEEN THE ROWS
 set pg_riser_x [expr {$pmos_right + 1.3}]
 set pg_left_x [expr {[field p0 x] + 1.7}]
 rect metal2 [expr {$pg_left_x - 0.15}] [expr {$pg_gate_y - 0.21}] [expr {$pg_riser_x + 0.3}] [expr {$pg_gate_y + 0.21}]
-via via2 $pg_riser_x $pg_y
-via via2 $pg_riser_x $pg_gate_y
-wire metal3 $pg_riser_x $pg_y $pg_riser_x $pg_gate_y 0.32
+dc_via "pg riser low" via2 $pg_riser_x $pg_y $i_pg
+dc_via "pg riser high" via2 $pg_riser_x $pg_gate_y $i_pg h
+vwire metal3 $pg_riser_x [expr {$pg_y - 0.16}] [expr {$pg_gate_y + 0.16}] 0.32
 
 # KICK DEVICE
 # Source to the spine, gate to su through a metal3 riser, drain to the PMOS gate bus.
 place xmsk sky130_fd_pr__nfet_01v8 $sense_x [expr {$sense_y + 3.76}] 1 0.5
 set kick_vss_y [expr {[field xmsk y] - 0.16}]
 rect metal1 [expr {$spine_x - 0.3}] $sense_vss_y [expr {$spine_x + 0.3}] [expr {$kick_vss_y + 0.2}]
-via via1 $spine_x $kick_vss_y
+stack $spine_x $kick_vss_y metal1 metal2
 stripe_via xmsk left $kick_vss_y
-wire metal2 $spine_x $kick_vss_y [stripe xmsk left] $kick_vss_y 0.3
+hwire metal2 [expr {$spine_x - 0.15}] [expr {[stripe xmsk left] + 0.15}] $kick_vss_y 0.3
 
 set kick_gate_y [gate_via xmsk]
-wire metal2 $sense_x $kick_gate_y [expr {$su_riser_x + 0.15}] $kick_gate_y 0.3
-via via2 $su_riser_x $su_y
-via via2 $su_riser_x $kick_gate_y
-wire metal3 $su_riser_x $su_y $su_riser_x $kick_gate_y 0.32
+hwire metal2 [expr {$sense_x - 0.15}] [expr {$su_riser_x + 0.3}] $kick_gate_y 0.3
+stack $su_riser_x $su_y metal2 metal3
+stack $su_riser_x $kick_gate_y metal2 metal3
+vwire metal3 $su_riser_x [expr {$su_y - 0.16}] [expr {$kick_gate_y + 0.16}] 0.32
 
 set kick_drain_y [expr {[field xmsk y] - 0.36}]
 stripe_via xmsk right $kick_drain_y
-wire metal2 [stripe xmsk right] $kick_drain_y $pg_left_x $kick_drain_y 0.3
-wire metal2 $pg_left_x $kick_drain_y $pg_left_x $pg_gate_y 0.3
+hwire metal2 [expr {[stripe xmsk right] - 0.15}] [expr {$pg_left_x + 0.15}] $kick_drain_y 0.3
+vwire metal2 $pg_left_x [expr {$kick_drain_y - 0.15}] [expr {$pg_gate_y + 0.15}] 0.3
+
+# Sense and kick ring, both sides to the VSS line
+set sense_ring_left [expr {$sense_x - 0.965}]
+set sense_ring_right [expr {$sense_x + 0.965}]
+set sense_ring_bottom [field xmsd ringbottom]
+set sense_ring_top [field xmsk ringtop]
+foreach x [list $sense_ring_left $sense_ring_right] {
+    ring_strap $x [expr {$sense_ring_bottom + 0.3}] [expr {$sense_ring_top - 0.3}] $sense_vss_y
+    stack $x $sense_vss_y metal1 metal2
+}
+hwire metal2 [stripe xmsd left] $sense_ring_right $sense_vss_y 0.3
 
 # PORTS AND PROBED NETS
-proc pin {name layer x y {index 0}} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
 pin VDDA metal1 [expr {$pullup_right + 5.0}] $vdda_rail 1
 pin VSS metal1 $spine_x 0 2
 pin IOPA metal2 $row_centre $iopa_y 3
@@ -349,5 +400,6 @@ pin pg metal2 [expr {$pg_riser_x - 1.0}] $pg_gate_y
 select top cell
 units microns
 puts "bias area: [box width] x [box height] um"
+junction_table bias
 gds write bias.gds
 quit -noprompt

@@ -1,54 +1,28 @@
-# HELPERS
+source ../../layout/draw.tcl
+
 # Coordinates are in um on the 5 nm grid, with the first stage and the bias left of x = 0.
 
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# vias stacked from one metal up to another, with a pad on every metal
-proc stack {x y bottom top} {
-    set layers {metal1 via1 metal2 via2 metal3 via3 metal4}
-    set sizes {0.40 0.26 0.40 0.28 0.50 0.32 0.50}
-    set first [lsearch $layers $bottom]
-    set last [lsearch $layers $top]
-    for {set index $first} {$index <= $last} {incr index} {
-        square [lindex $layers $index] $x $y [lindex $sizes $index]
-    }
-}
-
 # DEVICES
-# Every MOSFET carries the generator's guard ring with metal1 on its left and right sides
-# only, because contacts on all four sides collide at the corners. The offsets are those of
-# the kit generator's cells: the diffusion sits 1.05 um (NMOS) or 1.095 um (PMOS) inside the
-# cell, a finger pitch is l + 0.29 um, and gate pads begin 0.16 um (NMOS) or 0.205 um (PMOS)
-# past the diffusion.
+# Every MOSFET carries the generator's guard ring with metal1 on all four sides. The top and
+# bottom contacts stop 0.6 um short of the corners, where they would collide with the side
+# contacts. The offsets are those of the kit generator's cells: the diffusion sits 1.05 um
+# (NMOS) or 1.095 um (PMOS) inside the cell, a finger pitch is l + 0.29 um, and gate pads
+# begin 0.16 um (NMOS) or 0.205 um (PMOS) past the diffusion.
 
 set devices [dict create]
+
+# share of a ring side that its contact bar covers, leaving the corners clear
+proc short_of_corners {side} {
+    set span [expr {$side - 0.53}]
+    return [expr {max(20, int(100 * ($span - 1.2) / ($span - 0.17)))}]
+}
 
 proc mos {name model w l nf x y} {
     global devices
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::$model $name w $w l $l nf $nf full_metal 1 viagl 100 viagr 100
+    set cover [short_of_corners [cell_width $model $l $nf]]
+    magic::gencell sky130::$model $name w $w l $l nf $nf full_metal 1 viagl 100 viagr 100 \
+        viagt $cover viagb $cover
     select cell $name
     move to [grid $x]um [grid $y]um
     select cell $name
@@ -134,9 +108,11 @@ proc stripes {name parity y} {
     }
 }
 
-# via1 on the right side of the guard ring at height y
-proc ring_tie {name y} {
-    stripe_via [expr {[field $name right] - 0.265}] $y
+# via1 on both sides of a row's guard ring at height y, on a track that reaches the left side
+proc ring_ties {first last y} {
+    hwire metal2 [expr {[field $first left] + 0.1}] [expr {[field $first left] + 0.6}] $y 0.3
+    stripe_via [expr {[field $first left] + 0.265}] $y
+    stripe_via [expr {[field $last right] - 0.265}] $y
 }
 
 # dummy finger: both stripes to the ring sides and the top gate pad to the left stripe
@@ -180,12 +156,29 @@ proc spine_x {net} {
     return [dict get $spine $net]
 }
 
-# metal2 track from x1 to a spine, with a via2 on the spine
-proc to_spine {net x1 y {width 0.3}} {
+# metal2 track from x1 to a spine, with a via2 on the spine. A supply track's via2 is
+# recorded as a junction with the current of its row.
+proc to_spine {net x1 y {width 0.3} {row ""}} {
+    global row_current
     set x [spine_x $net]
     hwire metal2 $x1 [expr {$x + 0.3}] $y $width
-    square via2 $x $y 0.28
+    if {$net in {VDDA VSS} && [dict exists $row_current $row]} {
+        junction "$net $row" via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] \
+            [expr {$y + 0.14}] [dict get $row_current $row]
+    } else {
+        square via2 $x $y 0.28
+    }
 }
+
+# SUPPLY CURRENTS
+# DC current at ff, 1.98 V and 85 C in mA, from an operating point of the extracted op-amp as a
+# follower at 0.35 V and at 1.56 V, the larger of the two. Keys are the first unit of a row.
+set row_current [dict create xdiode 0.0100 xcopy_n 0.0059 xcopy_c 0.0058 xtail 0.0236 \
+    xload_ref 0.0062 mir0 0.0237 sink0 0.0385 xbias_n 0.0182 xres_p 0.0061 xres_n 0.0058]
+set m7_current 0.899
+set m6_current 0.899
+set spine_current 0.073
+set vss_spine_current 0.063
 
 # ROWS
 # A row is a list of units placed left to right with their guard rings merged, right edge at
@@ -237,9 +230,9 @@ proc matched {label prefix model w l nf pattern y nets} {
     set heights [track_heights $first [llength $track_nets]]
     foreach net $track_nets height $heights {
         dict set track $net $height
-        to_spine $net [expr {[field $first left] + 0.5}] $height
+        to_spine $net [expr {[field $first left] + 0.5}] $height 0.3 $first
     }
-    ring_tie $last [dict get $track $body]
+    ring_ties $first $last [dict get $track $body]
 
     # gates
     set index 0
@@ -279,9 +272,9 @@ proc plain {devices_in_row body y} {
     set last [lindex $devices_in_row end 0]
     foreach net $track_nets height [track_heights $first [llength $track_nets]] {
         dict set track $net $height
-        to_spine $net [expr {[field $first left] + 0.5}] $height
+        to_spine $net [expr {[field $first left] + 0.5}] $height 0.3 $first
     }
-    ring_tie $last [dict get $track $body]
+    ring_ties $first $last [dict get $track $body]
     set gates {}
     foreach device $devices_in_row {
         lassign $device name model w l nf source drain gate
@@ -296,16 +289,56 @@ proc plain {devices_in_row body y} {
     to_spine [lindex $gates 0] [expr {[field $first left] + 0.5}] [gate_y $first top] 0.29
 }
 
-# Alternate rail and OUT straps across an output-stage row, each dropped to its riser
-proc output_straps {name heights rail_x} {
-    global x2 out_x
+# OUTPUT STAGE
+# Rail and OUT straps alternate across an output-stage row. Each strap is 1 um of metal2 and
+# meets its riser through a via2 array that holds the whole device's current, and every rail
+# strap ties both sides of the device's ring.
+proc output_straps {name heights rail_net rail_x current} {
+    global out_x
+    set share [expr {$current / ([llength $heights] / 2)}]
+    set strap 1
     foreach {rail_y out_y} $heights {
         stripes $name 0 $rail_y
         stripes $name 1 $out_y
-        hwire metal2 [expr {$x2 + 0.5}] [expr {$rail_x + 0.3}] $rail_y 0.6
-        square via2 $rail_x $rail_y 0.28
-        hwire metal2 [expr {$x2 + 0.5}] [expr {$out_x + 0.4}] $out_y 0.6
-        square via2 $out_x $out_y 0.28
+        hwire metal2 [expr {[field $name left] + 0.1}] [expr {$rail_x + 0.6}] $rail_y 1.0
+        stripe_via [expr {[field $name left] + 0.265}] $rail_y
+        stripe_via [expr {[field $name right] - 0.265}] $rail_y
+        junction "$name $rail_net $strap" via2 [expr {$rail_x - 0.6}] [expr {$rail_y - 0.5}] \
+            [expr {$rail_x + 0.6}] [expr {$rail_y + 0.5}] $share
+        hwire metal2 [expr {[field $name left] + 0.5}] [expr {$out_x + 0.6}] $out_y 1.0
+        junction "$name OUT $strap" via2 [expr {$out_x - 0.6}] [expr {$out_y - 0.5}] \
+            [expr {$out_x + 0.6}] [expr {$out_y + 0.5}] $share
+        incr strap
+    }
+}
+
+# Tap ring of 0.6 um diffusion with li and metal1 all round, contacted on every side short of
+# the corners; an n-type ring sits in its own N-well band. x1 to y2 bound the diffusion.
+proc tap_ring {kind x1 y1 x2 y2} {
+    set band 0.6
+    if {$kind eq "p"} {
+        lassign {psubdiff psc} diffusion contact
+    } else {
+        lassign {nsubdiff nsc} diffusion contact
+        set grow 0.4
+        foreach {u1 v1 u2 v2} [list \
+                $x1 $y1 $x2 [expr {$y1 + $band}] $x1 [expr {$y2 - $band}] $x2 $y2 \
+                $x1 $y1 [expr {$x1 + $band}] $y2 [expr {$x2 - $band}] $y1 $x2 $y2] {
+            rect nwell [expr {$u1 - $grow}] [expr {$v1 - $grow}] [expr {$u2 + $grow}] [expr {$v2 + $grow}]
+        }
+    }
+    foreach layer [list $diffusion li metal1] {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $band}]
+        rect $layer $x1 [expr {$y2 - $band}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $band}] $y2
+        rect $layer [expr {$x2 - $band}] $y1 $x2 $y2
+    }
+    set half [expr {$band / 2.0}]
+    foreach layer [list $contact mcon] {
+        hwire $layer [expr {$x1 + 1.2}] [expr {$x2 - 1.2}] [expr {$y1 + $half}] 0.17
+        hwire $layer [expr {$x1 + 1.2}] [expr {$x2 - 1.2}] [expr {$y2 - $half}] 0.17
+        vwire $layer [expr {$x1 + $half}] [expr {$y1 + 1.2}] [expr {$y2 - 1.2}] 0.17
+        vwire $layer [expr {$x2 - $half}] [expr {$y1 + 1.2}] [expr {$y2 - 1.2}] 0.17
     }
 }
 
@@ -367,11 +400,20 @@ plain [list [list xrep_n $nmos 12.8 4 2 cascode_foot cascode_n cascode_n]] VSS $
 
 # BIAS RESISTORS
 # Each lies along x. Its right end takes a track at its own height, its left end a track
-# just above the strip.
+# just above the strip. The ring's short ends are contacted over their whole length, so that
+# each takes a via1 clear of the right end's track, and a metal2 loop below the strip joins
+# them to the VSS spine.
 proc resistor {name length y left_net right_net} {
     global leftmost
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length
+    select cell $name
+    lassign [box values] left bottom right top
+    set cover [short_of_corners [expr {$top - $bottom}]]
+    delete
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length \
+        viagl $cover viagr $cover viagt 100 viagb 100
     select cell $name
     rotate 90
     select cell $name
@@ -390,8 +432,17 @@ proc resistor {name length y left_net right_net} {
     }
     set above [expr {$y + 2.6}]
     vwire metal2 [expr {$cx - $reach}] $cy $above 0.3
-    to_spine $left_net [expr {$cx - $reach - 0.15}] $above
-    to_spine $right_net [expr {$cx + $reach}] $cy
+    to_spine $left_net [expr {$cx - $reach - 0.15}] $above 0.3 $name
+    to_spine $right_net [expr {$cx + $reach}] $cy 0.3 $name
+
+    # ring ties
+    set tie_y [expr {$cy - 0.45}]
+    set loop_y [expr {$y - 0.5}]
+    foreach x [list [expr {-$width + 0.265}] -0.265] {
+        stripe_via $x $tie_y
+        vwire metal2 $x $loop_y [expr {$tie_y + 0.16}] 0.32
+    }
+    to_spine VSS [expr {-$width + 0.115}] $loop_y
 }
 set y [expr {$y - 2.0 - 3.0}]
 resistor xres_p 59.3 $y VDDA cascode_head
@@ -401,33 +452,51 @@ set left_bottom $y
 
 # SECOND STAGE
 # M7 on top, the Cc units below it, M6 at the bottom. Their supply and output tracks leave to
-# the right, and their gates reach the channel on metal4.
-set x2 [expr {$channel_right + 3.0}]
+# the right, and their gates reach the channel on metal4. A second ring encloses each output
+# device (P+ on VSS around M7's N-well, an N-well on VDDA around M6), tied on its left to its
+# spine on metal4 and on its right to a riser of its own beside the output riser.
+set x2 [expr {$channel_right + 5.5}]
+set stack_x [expr {$x2 - 3.0}]
 set m7_height [cell_height $pmos 24]
-set m7_width [mos xm7 $pmos 24 1 80 $x2 [expr {-$m7_height}]]
-set m7_right [expr {$x2 + $m7_width}]
+set m7_top -2.5
+set m7_width [mos xm7 $pmos 24 1 80 $x2 [expr {$m7_top - $m7_height}]]
+set m7_bottom [field xm7 bottom]
+set m7_ring [list [expr {[field xm7 left] - 1.6}] [expr {$m7_bottom - 1.6}] \
+    [expr {[field xm7 right] + 1.6}] [expr {[field xm7 top] + 1.6}]]
 set cc_pitch 27.86
 set cc_x [expr {$x2 + 8.0}]
-set out_x [expr {max($m7_right + 3.0, $cc_x + 3 * $cc_pitch + 26.86 + 0.3)}]
-set m7_vdda_x [expr {$m7_right + 1.0}]
+set m7_vdda_x [expr {[lindex $m7_ring 2] + 1.2}]
+set out_x [expr {max($m7_vdda_x + 2.0, $cc_x + 3 * $cc_pitch + 26.86 + 0.6)}]
+set far_vss_x [expr {$out_x + 2.0}]
+set far_vdda_x [expr {$out_x + 3.5}]
 
 set heights [track_heights xm7 6]
-output_straps xm7 $heights $m7_vdda_x
-ring_tie xm7 [lindex $heights 0]
+output_straps xm7 $heights VDDA $m7_vdda_x $m7_current
 set m7_out_top [lindex $heights end]
 set m7_vdda_bottom [lindex $heights 0]
 
 set load_y [gate_bar xm7 top]
-set stack_x [expr {$x2 - 1.5}]
 hwire metal2 [expr {$stack_x - 0.3}] [expr {[field xm7 right] - 0.5}] $load_y 0.29
 stack $stack_x $load_y metal2 metal4
 hwire metal4 [expr {[spine_x load_gate] - 0.3}] $stack_x $load_y 0.6
 square via3 [spine_x load_gate] $load_y 0.32
 
+tap_ring p {*}$m7_ring
+set m7_tie_left [expr {[lindex $m7_ring 0] + 0.3}]
+set m7_tie_y [field xm7 cy]
+stack $m7_tie_left $m7_tie_y metal1 metal4
+hwire metal4 [expr {[spine_x VSS] - 0.3}] $m7_tie_left $m7_tie_y 0.6
+square via3 [spine_x VSS] $m7_tie_y 0.32
+set m7_tie_right [expr {[lindex $m7_ring 2] - 0.3}]
+set m7_far_y [expr {[field xm7 top] + 0.6}]
+square via1 $m7_tie_right $m7_far_y 0.26
+hwire metal2 [expr {$m7_tie_right - 0.13}] [expr {$far_vss_x + 0.3}] $m7_far_y 0.4
+square via2 $far_vss_x $m7_far_y 0.28
+
 # Cc units
 # Bottom plates (OUT) share one metal3 sheet that reaches the output riser. Top plates (comp)
 # meet on a metal4 strap between the two rows, clear of each unit's bottom-plate strip.
-set cc_bottom [expr {-$m7_height - 4.0 - 52.4}]
+set cc_bottom [expr {$m7_bottom - 4.0 - 52.4}]
 set strap_y [expr {$cc_bottom + 26.2}]
 set unit 1
 foreach row_y [list $cc_bottom [expr {$cc_bottom + 27.0}]] {
@@ -445,16 +514,17 @@ foreach row_y [list $cc_bottom [expr {$cc_bottom + 27.0}]] {
         incr unit
     }
 }
-rect metal3 $cc_x $cc_bottom [expr {$out_x + 0.4}] [expr {$cc_bottom + 52.4}]
+rect metal3 $cc_x $cc_bottom [expr {$out_x + 0.6}] [expr {$cc_bottom + 52.4}]
 
 # M6, with Rz above its left end
 set m6_height [cell_height $nmos 20]
 set m6_bottom [expr {$cc_bottom - 4.0 - $m6_height}]
 set m6_width [mos xm6 $nmos 20 0.3 70 $x2 $m6_bottom]
-set m6_vss_x [expr {$x2 + $m6_width + 1.0}]
+set m6_ring [list [expr {[field xm6 left] - 1.8}] [expr {$m6_bottom - 1.8}] \
+    [expr {[field xm6 right] + 1.8}] [expr {[field xm6 top] + 1.8}]]
+set m6_vss_x [expr {[lindex $m6_ring 2] + 1.6}]
 set heights [track_heights xm6 4]
-output_straps xm6 $heights $m6_vss_x
-ring_tie xm6 [lindex $heights 0]
+output_straps xm6 $heights VSS $m6_vss_x $m6_current
 set m6_vss_top [lindex $heights end-1]
 set m6_out_bottom [lindex $heights 1]
 
@@ -466,7 +536,20 @@ stack $stack_x $stage1_y metal2 metal4
 hwire metal4 [expr {[spine_x stage1] - 0.3}] $stack_x $stage1_y 0.6
 square via3 [spine_x stage1] $stage1_y 0.32
 
-# Rz, a straight strip from stage1 up to the comp strap
+tap_ring n {*}$m6_ring
+set m6_tie_left [expr {[lindex $m6_ring 0] + 0.3}]
+set m6_tie_y [field xm6 cy]
+stack $m6_tie_left $m6_tie_y metal1 metal4
+hwire metal4 [expr {[spine_x VDDA] - 0.3}] $m6_tie_left $m6_tie_y 0.6
+square via3 [spine_x VDDA] $m6_tie_y 0.32
+set m6_tie_right [expr {[lindex $m6_ring 2] - 0.3}]
+set m6_far_y [expr {[field xm6 bottom] - 0.6}]
+square via1 $m6_tie_right $m6_far_y 0.26
+hwire metal2 [expr {$m6_tie_right - 0.13}] [expr {$far_vdda_x + 0.3}] $m6_far_y 0.4
+square via2 $far_vdda_x $m6_far_y 0.28
+
+# Rz, a straight strip from stage1 up to the comp strap. Its ring's sides are joined by a
+# metal2 loop over its top, and its left side reaches the VSS spine on metal4.
 set rz_x [expr {$x2 + 3.0}]
 set rz_length 10.6
 set rz_cy [expr {$strap_y - $rz_length / 2.0 - 0.9975}]
@@ -474,55 +557,90 @@ box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrz l $rz_length
 select cell xrz
 lassign [box values] left bottom right top
+set rz_cover [short_of_corners [expr {$top - $bottom}]]
+set rz_end_cover [short_of_corners [expr {$right - $left}]]
+delete
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrz l $rz_length \
+    viagl $rz_cover viagr $rz_cover viagt $rz_end_cover viagb $rz_end_cover
+select cell xrz
+lassign [box values] left bottom right top
 set rz_cx [expr {$rz_x + ($right - $left) / 2.0}]
-move to [grid $rz_x]um [grid [expr {$rz_cy - ($top - $bottom) / 2.0}]]um
+set rz_bottom [expr {$rz_cy - ($top - $bottom) / 2.0}]
+move to [grid $rz_x]um [grid $rz_bottom]um
 stack $rz_cx $strap_y metal1 metal4
 hwire metal4 $rz_cx [expr {$cc_x + 3 * $cc_pitch + 13.0}] $strap_y 1.0
 set rz_foot [expr {$rz_cy - $rz_length / 2.0 - 0.9975}]
 stack $rz_cx $rz_foot metal1 metal2
 vwire metal2 $rz_cx $rz_foot $stage1_y 0.4
 
+set rz_left [expr {$rz_x + 0.265}]
+set rz_right [expr {$rz_x + $right - $left - 0.265}]
+set rz_reach [expr {($top - $bottom - 0.53 - 0.17) * $rz_cover / 200.0 - 0.2}]
+set rz_high [expr {$rz_cy + $rz_reach}]
+set rz_low [expr {$rz_cy - $rz_reach}]
+set rz_loop [expr {$rz_bottom + $top - $bottom + 0.5}]
+stripe_via $rz_left $rz_low
+foreach x [list $rz_left $rz_right] {
+    stripe_via $x $rz_high
+    vwire metal2 $x [expr {$rz_high - 0.16}] $rz_loop 0.32
+}
+vwire metal2 $rz_left [expr {$rz_low - 0.16}] $rz_high 0.32
+hwire metal2 [expr {$rz_left - 0.16}] [expr {$rz_right + 0.16}] $rz_loop 0.32
+stack $rz_left $rz_cy metal2 metal4
+hwire metal4 [expr {[spine_x VSS] - 0.3}] $rz_left $rz_cy 0.6
+square via3 [spine_x VSS] $rz_cy 0.32
+
 # output riser
-vwire metal3 $out_x [expr {$m6_out_bottom - 0.3}] [expr {$m7_out_top + 0.3}] 0.8
+vwire metal3 $out_x [expr {$m6_out_bottom - 0.5}] [expr {$m7_out_top + 0.5}] 1.2
 
 # SUPPLY RAILS
+# Each output device's riser meets its rail through a via3 array.
 set left_edge [expr {$leftmost - 1.0}]
-set right_edge [expr {$out_x + 2.0}]
+set right_edge [expr {$far_vdda_x + 1.5}]
 set top_rail 2.0
-set bottom_rail [expr {min($left_bottom, $m6_bottom) - 2.0}]
-hwire metal4 $left_edge $right_edge [expr {$top_rail + 1.5}] 3.0
-hwire metal4 $left_edge $right_edge [expr {$bottom_rail - 1.5}] 3.0
-vwire metal3 $m7_vdda_x [expr {$m7_vdda_bottom - 0.3}] [expr {$top_rail + 2.5}] 0.6
-square via3 $m7_vdda_x [expr {$top_rail + 1.5}] 0.32
-vwire metal3 $m6_vss_x [expr {$bottom_rail - 2.5}] [expr {$m6_vss_top + 0.3}] 0.6
-square via3 $m6_vss_x [expr {$bottom_rail - 1.5}] 0.32
+set bottom_rail [expr {min($left_bottom, [lindex $m6_ring 1] - 0.4) - 2.0}]
+set vdda_y [expr {$top_rail + 1.5}]
+set vss_y [expr {$bottom_rail - 1.5}]
+hwire metal4 $left_edge $right_edge $vdda_y 3.0
+hwire metal4 $left_edge $right_edge $vss_y 3.0
+vwire metal3 $m7_vdda_x [expr {$m7_vdda_bottom - 0.5}] [expr {$top_rail + 2.8}] 1.2
+junction "xm7 VDDA riser" via3 [expr {$m7_vdda_x - 0.6}] [expr {$top_rail + 0.2}] \
+    [expr {$m7_vdda_x + 0.6}] [expr {$top_rail + 2.8}] $m7_current
+vwire metal3 $m6_vss_x [expr {$bottom_rail - 2.8}] [expr {$m6_vss_top + 0.5}] 1.2
+junction "xm6 VSS riser" via3 [expr {$m6_vss_x - 0.6}] [expr {$bottom_rail - 2.8}] \
+    [expr {$m6_vss_x + 0.6}] [expr {$bottom_rail - 0.2}] $m6_current
+
+# the outer rings' own risers
+vwire metal3 $far_vss_x [expr {$bottom_rail - 2.5}] [expr {$m7_far_y + 0.3}] 0.6
+square via3 $far_vss_x $vss_y 0.32
+vwire metal3 $far_vdda_x [expr {$m6_far_y - 0.3}] [expr {$top_rail + 2.5}] 0.6
+square via3 $far_vdda_x $vdda_y 0.32
 
 # spines, and the supply spines onto the rails
 foreach net $spine_nets {
     vwire metal3 [spine_x $net] [expr {$bottom_rail - 2.5}] [expr {$top_rail + 2.5}] 0.6
 }
-square via3 [spine_x VDDA] [expr {$top_rail + 1.5}] 0.32
-square via3 [spine_x VSS] [expr {$bottom_rail - 1.5}] 0.32
+vwire metal3 [spine_x VDDA] [expr {$top_rail + 0.2}] [expr {$top_rail + 2.8}] 1.0
+junction "VDDA spine" via3 [expr {[spine_x VDDA] - 0.5}] [expr {$top_rail + 0.2}] \
+    [expr {[spine_x VDDA] + 0.5}] [expr {$top_rail + 2.8}] $spine_current
+vwire metal3 [spine_x VSS] [expr {$bottom_rail - 2.8}] [expr {$bottom_rail - 0.2}] 1.0
+junction "VSS spine" via3 [expr {[spine_x VSS] - 0.5}] [expr {$bottom_rail - 2.8}] \
+    [expr {[spine_x VSS] + 0.5}] [expr {$bottom_rail - 0.2}] $vss_spine_current
 
 # PORTS AND PROBED NETS
-proc pin {name layer x y {index 0}} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
 set label_y [expr {$top_rail - 0.5}]
 pin INP metal3 [spine_x INP] $label_y 1
 pin INN metal3 [spine_x INN] $label_y 2
 pin OUT metal3 $out_x [expr {$m7_out_top - 1.0}] 3
 pin IBIAS metal3 [spine_x IBIAS] $label_y 4
-pin VDDA metal4 [expr {$right_edge - 2.0}] [expr {$top_rail + 1.5}] 5
-pin VSS metal4 [expr {$right_edge - 2.0}] [expr {$bottom_rail - 1.5}] 6
+pin VDDA metal4 [expr {$right_edge - 2.0}] $vdda_y 5
+pin VSS metal4 [expr {$right_edge - 2.0}] $vss_y 6
 pin stage1 metal3 [spine_x stage1] $label_y
 
 # OUTPUT
 select top cell
 puts "opamp area: [box width] x [box height] um"
+junction_table opamp
 gds write opamp.gds
 quit -noprompt

@@ -1,5 +1,15 @@
+source ../../layout/draw.tcl
+
 cellname create switches
 load switches
+
+# DC PATH CURRENTS
+# Mean absolute currents in mA over one 50 kHz period of the extracted switches
+# (build/extracted/switches.spice) with switch_settle's loads at 321.3 pF, at ff, 1.98 V and
+# 85 C. The clock generator and drivers draw 5.2 uA from VDDA on average.
+set i_vexh 0.00057
+set i_vexl 0.00058
+set i_vss 0.0199
 
 # ROW GEOMETRY
 # NMOS diffusions hang from ntop and PMOS diffusions stand on pbottom. Between them lie the
@@ -20,30 +30,6 @@ set track(5) 19.4
 set track(6) 20.2
 set track(7) 21.0
 
-# PAINT HELPERS
-# Every coordinate is in um and is rounded to the 5 nm grid.
-proc ongrid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
-        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc range {first last step} {
     set values {}
     for {set k $first} {$k <= $last} {incr k $step} {
@@ -58,37 +44,49 @@ proc range {first last step} {
 proc mcon {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.18}] [expr {$x + 0.085}] [expr {$y + 0.18}]
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.175}] [expr {$x + 0.145}] [expr {$y + 0.175}]
-    square mcon $x $y 0.085
+    square mcon $x $y 0.17
 }
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-    square via1 $x $y 0.13
+    square via1 $x $y 0.26
 }
 
 proc via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    square m3 $x $y 0.25
-    square via2 $x $y 0.14
+    square m3 $x $y 0.5
+    square via2 $x $y 0.28
 }
 
 proc via3 {x y} {
-    square m3 $x $y 0.3
-    square m4 $x $y 0.3
-    square via3 $x $y 0.16
+    square m3 $x $y 0.6
+    square m4 $x $y 0.6
+    square via3 $x $y 0.32
+}
+
+# Two-cut via on a DC path, its cuts side by side in x, with pads on both metals
+proc dc_via {name layer x y current} {
+    if {$layer eq "via1"} {
+        lassign {m1 m2 0.58 0.26 0.0 0.06 0.0 0.06} lower upper long narrow lower_x lower_y upper_x upper_y
+    } elseif {$layer eq "via2"} {
+        lassign {m2 m3 0.68 0.28 0.0 0.045 0.06 0.11} lower upper long narrow lower_x lower_y upper_x upper_y
+    } else {
+        lassign {m3 m4 0.72 0.32 0.04 0.14 0.04 0.14} lower upper long narrow lower_x lower_y upper_x upper_y
+    }
+    set half_x [expr {$long / 2.0}]
+    set half_y [expr {$narrow / 2.0}]
+    rect $lower [expr {$x - $half_x - $lower_x}] [expr {$y - $half_y - $lower_y}] \
+        [expr {$x + $half_x + $lower_x}] [expr {$y + $half_y + $lower_y}]
+    rect $upper [expr {$x - $half_x - $upper_x}] [expr {$y - $half_y - $upper_y}] \
+        [expr {$x + $half_x + $upper_x}] [expr {$y + $half_y + $upper_y}]
+    junction $name $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}] $current
 }
 
 proc gatetap {x y} {
-    square poly $x $y 0.165
+    square poly $x $y 0.33
     rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    square pc $x $y 0.085
-}
-
-proc pin {name layer x y} {
-    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
-    label $name c $layer
-    port make
+    square pc $x $y 0.17
 }
 
 # DEVICE PLACEMENT
@@ -139,7 +137,7 @@ proc device {name kind width fingers x} {
         set origin [expr {$pbottom - $dy1 * $unit}]
     }
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [ongrid $x]um [ongrid $origin]um
+    getcell $cell child 0 0 parent [grid $x]um [grid $origin]um
     identify $name
 
     set left [expr {$x + $dx1 * $unit}]
@@ -400,7 +398,7 @@ proc straps {name} {
 # The small PMOS of a drive switch stands over its NMOS. Its SDRV stripe falls to the SDRV
 # bar, its level stripe rises to a bar that an m2 drop beside the NMOS joins to the level
 # bar at ylow, and its gate is taken left on li.
-proc driveswitch {name x} {
+proc driveswitch {name x level_net current} {
     global dev ylow
     device ${name}n n 8 6 $x
     device ${name}p p 4 1 $x
@@ -410,10 +408,10 @@ proc driveswitch {name x} {
     set level [expr {$dev(${name}p,top) + 0.45}]
     set side [expr {$dev(${name}n,right) + 0.5}]
     vwire m1 [stripe ${name}p 0] $dev(${name}p,top) [expr {$level + 0.15}] 0.23
-    hwire m1 [expr {[stripe ${name}p 0] - 0.115}] [expr {$side + 0.13}] $level 0.3
-    hwire m1 [stripe ${name}n 1] [expr {$side + 0.13}] $ylow 0.3
-    via1 $side $level
-    via1 $side $ylow
+    hwire m1 [expr {[stripe ${name}p 0] - 0.115}] [expr {$side + 0.29}] $level 0.3
+    hwire m1 [stripe ${name}n 1] [expr {$side + 0.29}] $ylow 0.3
+    dc_via "$level_net ${name}p high" via1 $side $level $current
+    dc_via "$level_net ${name}p low" via1 $side $ylow $current
     vwire m2 $side $ylow $level 0.26
 
     lassign [innerpad ${name}p] px py
@@ -427,10 +425,10 @@ set rst_x [expr {$x + 3.3}]
 device rstn n 8 12 $rst_x
 set rst_gate [straps rstn]
 set drh_x [expr {$dev(rstn,right) + 2.8}]
-lassign [driveswitch drh $drh_x] drh_ngate drh_pgate
+lassign [driveswitch drh $drh_x VEXH $i_vexh] drh_ngate drh_pgate
 set drl_x [expr {$drh_x + 5.0}]
-lassign [driveswitch drl $drl_x] drl_ngate drl_pgate
-set right_edge [expr {$dev(drln,right) + 1.2}]
+lassign [driveswitch drl $drl_x VEXL $i_vexl] drl_ngate drl_pgate
+set right_edge [expr {$dev(drln,right) + 1.8}]
 hwire m1 [stripe drhn 0] [stripe drln end] $ydrain 0.3
 puts "switches, left to right: rstn 8/12, drhn 8/6 under drhp 4/1, drln 8/6 under drlp 4/1"
 
@@ -445,7 +443,7 @@ route $track(6) [list [outpin bb2] $drl_pgate]
 proc resistor {name xcenter y} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 63 guard 0]
     box values 0 0 0 0
-    getcell $cell 90 child 0 0 parent [ongrid $xcenter]um [ongrid $y]um
+    getcell $cell 90 child 0 0 parent [grid $xcenter]um [grid $y]um
     identify $name
 }
 
@@ -458,7 +456,7 @@ proc mim {name side x ytop} {
     set ox [expr {$x - $bx1 * $unit}]
     set oy [expr {$ytop - $by2 * $unit}]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [ongrid $ox]um [ongrid $oy]um
+    getcell $cell child 0 0 parent [grid $ox]um [grid $oy]um
     identify $name
     set plate($name,top) [list [expr {$ox + ([lindex $top 0] + [lindex $top 2]) * $unit / 2.0}] $oy]
     set plate($name,bottom) [expr {$ox + ([lindex $bottom 0] + [lindex $bottom 2]) * $unit / 2.0}]
@@ -489,26 +487,43 @@ route -4.4 [list [inpin gd11] [list [expr {$strip_right - 1.2}] $strip(gr1)]] [l
 route -5.3 [list [inpin gd21] [list [expr {$strip_right - 1.8}] $strip(gr2)]] [list $plate(gc2,top)]
 
 # bottom plates to VSS
+# The plates return the delay capacitors' charge. The entry is the whole VSS pin's mean
+# absolute current, an upper bound.
 set y [expr {($plate(hdc,low) + $mim_top) / 2.0}]
 hwire m3 [expr {$plate(hdc,right) - 0.5}] [expr {$plate(gc1,left) + 0.5}] $y 2.0
 hwire m3 [expr {$plate(gc1,right) - 0.5}] [expr {$plate(gc2,left) + 0.5}] $y 2.0
 set x $plate(gc2,bottom)
 set y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
 vwire m4 $x [expr {$mim_top - 0.3}] $y 0.6
-via3 $x $y
-hwire m3 $x [expr {$x + 0.7}] $y 0.6
-via2 [expr {$x + 0.7}] $y
-hwire m2 [expr {$x + 0.7}] [expr {$x + 1.3}] $y 0.3
-via1 [expr {$x + 1.3}] $y
+dc_via "VSS plates m4" via3 [expr {$x + 0.2}] $y $i_vss
+hwire m3 $x [expr {$x + 1.2}] $y 0.6
+dc_via "VSS plates m3" via2 [expr {$x + 1.2}] $y $i_vss
+hwire m2 [expr {$x + 1.2}] [expr {$x + 2.1}] $y 0.3
+dc_via "VSS plates m2" via1 [expr {$x + 2.1}] $y $i_vss
 
 # RAILS, TAPS AND WELL
+# Each tap row turns up (VSS) or down (VDDA) at both cell edges into a contacted column under a
+# metal1 strap, so that its well is tied from three sides. The fourth side faces the other
+# row, where the gate wires cross on li.
+proc tap_column {diffusion contact x y1 y2} {
+    rect $diffusion [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
+    rect m1 [expr {$x - 0.3}] [expr {$y1 - 0.1}] [expr {$x + 0.3}] [expr {$y2 + 0.1}]
+}
+
 set left_edge 0.0
+set columns [list [expr {$left_edge + 0.5}] [expr {$right_edge - 0.5}]]
 lassign $vss_rail bottom top
 rect m1 $left_edge $bottom $right_edge $top
 rect psd [expr {$left_edge + 0.2}] [expr {$bottom + 0.1}] [expr {$right_edge - 0.2}] [expr {$top - 0.1}]
 rect li [expr {$left_edge + 0.2}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.2}] [expr {$top - 0.315}]
 rect psc [expr {$left_edge + 0.28}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.28}] [expr {$top - 0.315}]
 rect mcon [expr {$left_edge + 0.3}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.3}] [expr {$top - 0.315}]
+foreach x $columns {
+    tap_column psd psc $x [expr {$bottom + 0.1}] [expr {$ntop - 0.2}]
+}
 
 lassign $vdda_rail bottom top
 rect nwell $left_edge [expr {$pbottom - 1.0}] $right_edge [expr {$top + 0.4}]
@@ -517,22 +532,29 @@ rect nsd [expr {$left_edge + 0.2}] [expr {$bottom + 0.1}] [expr {$right_edge - 0
 rect li [expr {$left_edge + 0.2}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.2}] [expr {$top - 0.315}]
 rect nsc [expr {$left_edge + 0.28}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.28}] [expr {$top - 0.315}]
 rect mcon [expr {$left_edge + 0.3}] [expr {$bottom + 0.315}] [expr {$right_edge - 0.3}] [expr {$top - 0.315}]
+foreach x $columns {
+    tap_column nsd nsc $x [expr {$pbottom - 0.4}] [expr {$top - 0.1}]
+}
 
 # PORTS
 # Labels stay off the contact cuts, where Magic would move them to the contact layer.
-pin CLK m1 $col(clkin,in) [expr {$yin + 0.13}]
-pin STROBE m1 $col(strb,out) $yout
-pin PHI1 m3 [expr {$col(bd1,out) + 1.0}] $track(3)
-pin PHI1B m3 [expr {$col(bb1,out) + 1.0}] $track(2)
-pin PHI2 m3 [expr {$col(bd2,out) + 1.0}] $track(7)
-pin PHI2B m3 [expr {$col(bb2,out) + 1.0}] $track(6)
-pin VOUT m1 $rst_x $ydrain
-pin INN m1 [stripe rstn 1] $ylow
-pin SDRV m1 [expr {($drh_x + $drl_x) / 2.0}] $ydrain
-pin VEXH m1 [stripe drhn 1] $ylow
-pin VEXL m1 [stripe drln 1] $ylow
-pin VDDA m1 1.0 [expr {[lindex $vdda_rail 1] - 0.1}]
-pin VSS m1 1.0 [expr {[lindex $vss_rail 0] + 0.1}]
+pin CLK m1 $col(clkin,in) [expr {$yin + 0.13}] 1
+pin STROBE m1 $col(strb,out) $yout 11
+pin PHI1 m3 [expr {$col(bd1,out) + 1.0}] $track(3) 7
+pin PHI1B m3 [expr {$col(bb1,out) + 1.0}] $track(2) 8
+pin PHI2 m3 [expr {$col(bd2,out) + 1.0}] $track(7) 9
+pin PHI2B m3 [expr {$col(bb2,out) + 1.0}] $track(6) 10
+pin VOUT m1 $rst_x $ydrain 3
+pin INN m1 [stripe rstn 1] $ylow 2
+pin SDRV m1 [expr {($drh_x + $drl_x) / 2.0}] $ydrain 6
+pin VEXH m1 [stripe drhn 1] $ylow 4
+pin VEXL m1 [stripe drln 1] $ylow 5
+pin VDDA m1 1.0 [expr {[lindex $vdda_rail 1] - 0.1}] 12
+pin VSS m1 1.0 [expr {[lindex $vss_rail 0] + 0.1}] 13
 
+select top cell
+units microns
+puts "switches area: [box width] x [box height] um"
+junction_table switches
 gds write switches.gds
 quit -noprompt

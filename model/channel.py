@@ -7,7 +7,7 @@ import re
 REFERENCE_STEP_V = 1.0         # VRH - VRL on the board
 FIXED_UNITS = 48               # 4.8 pF of 0.1 pF units
 CODE_BITS = 5
-PLATES = 5                     # Ci, five 5 pF plates
+PLATES = 36                    # Ci, 36 units of 694.5 fF
 TRIM_SENSOR_PF = 63.9
 FULL_SCALE_SENSOR_PF = 321.3
 CLOCK_PERIOD_US = 20.0
@@ -15,7 +15,8 @@ READ_MARGIN_US = 0.01          # VOUT is read this long before CLK rises, while 
 
 # PARAMETERS AND THE DECKS THAT MEASURE THEM
 # Every deck prints "name = value" lines. model/gain.spice includes benches/mim_scale.spice,
-# so the MIM figures come with the gain sweep.
+# so the MIM figures come with the gain sweep. The reset charge comes from the switches with
+# the input node's own capacitance, not from the clocked channel that the step is read from.
 GAIN_LEVELS = 9
 SOURCES = {
     "vb_v": ("gain", "vb_level"),
@@ -30,11 +31,11 @@ SOURCES = {
     "unity_integrate_hz": ("loop", "f_unity_int"),
     "unity_reset_hz": ("loop", "f_unity_rst"),
     "noise_mv": ("loop", "noise_out_mv"),
-    "offset_mv": ("injection", "offset_mv"),
-    "injection_mv": ("injection", "injection_mv"),
-    "phi2_delay_us": ("injection", "phi2_delay_us"),
-    "phi1_delay_us": ("injection", "phi1_delay_us"),
-    "phi1_fall_us": ("injection", "phi1_fall_us"),
+    "offset_mv": ("spread", "offset_mv"),
+    "reset_charge_fc": ("switching", "reset_charge_fc"),
+    "phi2_delay_us": ("switching", "phi2_delay_us"),
+    "phi1_delay_us": ("switching", "phi1_delay_us"),
+    "phi1_fall_us": ("switching", "phi1_fall_us"),
 }
 POSITIVE = {"vb_v", "unit_pf", "plate_pf", "slew_rise_v_per_us", "slew_fall_v_per_us", "loop_sensor_pf",
             "reference_gain", "beta", "unity_integrate_hz", "unity_reset_hz", "noise_mv", "phi2_delay_us", "phi1_delay_us",
@@ -63,7 +64,7 @@ class Parameters:
     unity_reset_hz: float
     noise_mv: float
     offset_mv: float
-    injection_mv: float
+    reset_charge_fc: float
     phi2_delay_us: float
     phi1_delay_us: float
     phi1_fall_us: float
@@ -243,7 +244,7 @@ def output_step(p, sensor_pf, code, previous_v=0.0, array=NOMINAL):
     beta = feedback_factor(p, sensor_pf, array)
     charge = (p.vexc_v * sensor_pf - REFERENCE_STEP_V * reference_pf(p, code, array)) / ci
     offset = p.offset_mv / 1000
-    injection = p.injection_mv / 1000
+    injection = -p.reset_charge_fc / ci / 1000
 
     # reset
     left = settling_left(previous_v - offset, p.slew_fall_v_per_us, reset_tau_us(p), reset_us(p))
@@ -299,51 +300,66 @@ def step_error_pct(model_v, transistor_v):
 
 
 # MONTE CARLO
-# Spreads of one channel's draws, each named by the run or kit figure that gave it. The
-# comparator's trip point comes from comp_offset, which bisects it inside the channel's analog
-# blocks (signoff sim signoff/channel.toml comp_offset --corner tt, 30 samples, commit f356369).
-# Its mean is not zero, because the strobe's kickback lifts VB more than VOUT. The op-amp's
-# offset and the injection spread come from the injection bench at tt with 30 mismatch samples
-# (signoff sim CONFIG injection --corner tt --samples 30), on the extracted op-amp, bias and
-# switches with the reference array and comparator as schematics.
-COMPARATOR_MEAN_MV = 2.37
-COMPARATOR_SIGMA_MV = 1.40
-OPAMP_OFFSET_SIGMA_MV = 0.848
-INJECTION_SIGMA_MV = 0.00301
-# The kit's ngspice models (libs.tech/ngspice) give sky130_fd_pr__cap_mim_m3_1 the mismatch
-# term MC_MM_SWITCH*AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc*mf) in its czero, so a
-# square plate of side s um has a sigma of 2.8 %/s. The combined models that the benches
-# simulate put sw_mm_cmim = 4.7e-3 in the same place, six times less, so this draw is the
-# pessimistic one.
-MIM_MISMATCH_PCT_UM = 2.8
-UNIT_SIDE_UM = 6.92
-PLATE_SIDE_UM = 49.85
+# The spreads are simulated by the mc bench in its own run, over mismatch samples of its own.
+
+@dataclasses.dataclass(frozen=True)
+class Spreads:
+    offset_sigma_mv: float        # op-amp offset as a follower
+    charge_sigma_fc: float        # reset charge
+    comparator_mean_mv: float     # comparator trip point with the channel's source impedances
+    comparator_sigma_mv: float
+    unit_sigma: float             # one array unit, relative
+    plate_sigma: float            # one of Ci's units, relative
+
+
 RESIDUAL_LIMIT_MV = 20.0
 
 
-def draw_array(rng):
-    unit = MIM_MISMATCH_PCT_UM / 100 / UNIT_SIDE_UM
-    plate = MIM_MISMATCH_PCT_UM / 100 / PLATE_SIDE_UM
-    units = [rng.gauss(1.0, unit) for _ in range(FIXED_UNITS + 2 ** CODE_BITS - 1)]
+def spread_of(values, what):
+    """Mean and sample standard deviation of at least two finite values."""
+    if len(values) < 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ModelError(f"{what}: need at least two finite samples, got {values!r}")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def spreads_from(samples):
+    """Spreads from {name: [one value a sample, or a list of them]}: offset_mv, reset_charge_fc,
+    trip_mv, unit_pf and plate_pf (the last two hold every replica of every sample)."""
+    def values(name):
+        if name not in samples:
+            raise ModelError(f"no samples of {name}")
+        return samples[name]
+
+    unit_mean, unit_sigma = spread_of(values("unit_pf"), "unit_pf")
+    plate_mean, plate_sigma = spread_of(values("plate_pf"), "plate_pf")
+    trip_mean, trip_sigma = spread_of(values("trip_mv"), "trip_mv")
+    return Spreads(offset_sigma_mv=spread_of(values("offset_mv"), "offset_mv")[1],
+                   charge_sigma_fc=spread_of(values("reset_charge_fc"), "reset_charge_fc")[1],
+                   comparator_mean_mv=trip_mean, comparator_sigma_mv=trip_sigma,
+                   unit_sigma=unit_sigma / unit_mean, plate_sigma=plate_sigma / plate_mean)
+
+
+def draw_array(rng, unit_sigma, plate_sigma):
+    units = [rng.gauss(1.0, unit_sigma) for _ in range(FIXED_UNITS + 2 ** CODE_BITS - 1)]
     fixed = sum(units[:FIXED_UNITS])
     bits, start = [], FIXED_UNITS
     for bit in range(CODE_BITS):
         bits.append(sum(units[start:start + 2 ** bit]))
         start += 2 ** bit
-    return Array(fixed, tuple(bits), tuple(rng.gauss(1.0, plate) for _ in range(PLATES)))
+    return Array(fixed, tuple(bits), tuple(rng.gauss(1.0, plate_sigma) for _ in range(PLATES)))
 
 
-def monte_carlo(p, draws, seed, opamp_sigma_mv=OPAMP_OFFSET_SIGMA_MV, injection_sigma_mv=INJECTION_SIGMA_MV,
-                comparator_sigma_mv=COMPARATOR_SIGMA_MV, comparator_mean_mv=COMPARATOR_MEAN_MV):
+def monte_carlo(p, draws, seed, spreads):
     """Residuals in mV of draws channels, each trimmed and read at the trim sensor value."""
     rng = random.Random(seed)
     noise_v = output_noise_mv(p, TRIM_SENSOR_PF) / 1000
     residuals = []
     for _ in range(draws):
-        comparator = rng.gauss(comparator_mean_mv, comparator_sigma_mv)
-        channel = dataclasses.replace(p, offset_mv=rng.gauss(p.offset_mv, opamp_sigma_mv),
-                                      injection_mv=rng.gauss(p.injection_mv, injection_sigma_mv))
-        array = draw_array(rng)
+        comparator = rng.gauss(spreads.comparator_mean_mv, spreads.comparator_sigma_mv)
+        channel = dataclasses.replace(p, offset_mv=rng.gauss(p.offset_mv, spreads.offset_sigma_mv),
+                                      reset_charge_fc=rng.gauss(p.reset_charge_fc, spreads.charge_sigma_fc))
+        array = draw_array(rng, spreads.unit_sigma, spreads.plate_sigma)
         _, residual = trim(channel, TRIM_SENSOR_PF, comparator, array, lambda: rng.gauss(0.0, noise_v))
         residuals.append(1000 * residual)
     return residuals

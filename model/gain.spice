@@ -17,11 +17,7 @@ xopa vb sin vout iopa vdda 0 opamp
 cw_iopa iopa 0 20f
 
 * INTEGRATOR LOAD
-xci1 sin vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci2 sin vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci3 sin vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci4 sin vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci5 sin vout sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xci sin vout 0 ci
 xsensor sdrv sin 0 sensor
 cw_vout vout 0 2.3p
 

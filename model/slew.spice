@@ -12,11 +12,7 @@ rstep step_in inp 50
 xbias vdda 0 iopa bias
 xopa inp vout vout iopa vdda 0 opamp
 cw_iopa iopa 0 20f
-xci1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xci5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xci vout 0 0 ci
 cw_vout vout 0 2.3p
 
 .control

@@ -2,6 +2,7 @@
 .include ../benches/board.spice
 .include ../benches/sensor.spice
 .include ../cells/channel.spice
+.include ../benches/edge_steps.spice
 .include ../benches/mim_scale.spice
 .include ../benches/cancel_code.spice
 

@@ -17,10 +17,10 @@ OTHERS = 10.0
 
 def ideal(**changes):
     values = dict(
-        vb_v=0.35, vexc_v=0.1, unit_pf=0.1, plate_pf=5.0, gain_levels_v=(0.0, 3.0), gains=(1e30, 1e30),
+        vb_v=0.35, vexc_v=0.1, unit_pf=0.1, plate_pf=CI / channel.PLATES, gain_levels_v=(0.0, 3.0), gains=(1e30, 1e30),
         slew_rise_v_per_us=1e12, slew_fall_v_per_us=1e12, loop_sensor_pf=321.3, loop_code=16,
         reference_gain=6.4 / CI, beta=CI / (CI + 321.3 + OTHERS), unity_integrate_hz=1e15, unity_reset_hz=1e15,
-        noise_mv=0.1, offset_mv=0.0, injection_mv=0.0, phi2_delay_us=0.05, phi1_delay_us=0.08, phi1_fall_us=0.0014)
+        noise_mv=0.1, offset_mv=0.0, reset_charge_fc=0.0, phi2_delay_us=0.05, phi1_delay_us=0.08, phi1_fall_us=0.0014)
     values.update(changes)
     return channel.Parameters(**values)
 
@@ -69,7 +69,7 @@ def test_double_drive_doubles_the_sensor_charge():
 
 
 def test_double_plates_halve_the_step():
-    p = ideal(plate_pf=10.0, reference_gain=6.4 / 50.0, beta=50.0 / (50.0 + 321.3 + OTHERS))
+    p = ideal(plate_pf=2 * CI / channel.PLATES, reference_gain=6.4 / 50.0, beta=50.0 / (50.0 + 321.3 + OTHERS))
     assert channel.output_step(p, 321.3, 16).total_v == pytest.approx(charge_equation(321.3, 16) / 2, rel=1e-9)
 
 
@@ -94,10 +94,17 @@ def test_double_time_constant_halves_the_exponent():
     assert math.log(slow / 1.0292) == pytest.approx(math.log(fast / 1.0292) / 2, rel=1e-6)
 
 
-def test_double_injection_and_offset_move_the_step_by_themselves():
+def test_reset_charge_and_offset_move_the_step_by_themselves():
     base = channel.output_step(ideal(), 321.3, 16).total_v
-    moved = channel.output_step(ideal(injection_mv=6.0, offset_mv=-1.0), 321.3, 16).total_v
-    assert moved - base == pytest.approx(0.005, abs=1e-9)
+    moved = channel.output_step(ideal(reset_charge_fc=-150.0, offset_mv=-1.0), 321.3, 16).total_v
+    assert moved - base == pytest.approx(0.150 / CI - 0.001, abs=1e-9)
+
+
+def test_double_reset_charge_doubles_its_step():
+    one = channel.output_step(ideal(reset_charge_fc=-75.0), 321.3, 16).injection_v
+    two = channel.output_step(ideal(reset_charge_fc=-150.0), 321.3, 16).injection_v
+    assert one == pytest.approx(0.075 / CI, rel=1e-9)
+    assert two == pytest.approx(2 * one, rel=1e-9)
 
 
 def test_noise_scales_with_the_noise_gain():
@@ -151,7 +158,7 @@ def test_deck_values_give_the_parameters():
     assert p.gains[0] == 4e5
 
 
-@pytest.mark.parametrize("deck, name", [("gain", "unit_pf"), ("loop", "beta"), ("injection", "injection_mv"),
+@pytest.mark.parametrize("deck, name", [("gain", "unit_pf"), ("loop", "beta"), ("switching", "reset_charge_fc"),
                                         ("slew", "slew_rise_v_per_us"), ("gain", "gain_4")])
 def test_missing_parameter_fails_and_names_its_deck(deck, name):
     decks = deck_values()
@@ -181,8 +188,8 @@ def test_impossible_parameter_fails(deck, name, value):
 
 def test_missing_deck_fails():
     decks = deck_values()
-    del decks["injection"]
-    with pytest.raises(channel.ModelError, match="injection deck"):
+    del decks["switching"]
+    with pytest.raises(channel.ModelError, match="switching deck"):
         channel.parameters(decks, 0.1)
 
 
@@ -254,25 +261,70 @@ def test_yield_counts_both_sides_of_the_limit():
         channel.yield_pct([])
 
 
+SPREADS = channel.Spreads(offset_sigma_mv=0.8, charge_sigma_fc=5.0, comparator_mean_mv=1.0, comparator_sigma_mv=1.4,
+                          unit_sigma=0.004, plate_sigma=0.0015)
+NO_SPREAD = channel.Spreads(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
 def test_monte_carlo_repeats_and_holds_the_nominal_without_spread():
     p = ideal()
-    first = channel.monte_carlo(p, 20, 3)
-    assert channel.monte_carlo(p, 20, 3) == first
-    flat = channel.monte_carlo(dataclasses.replace(p, noise_mv=1e-12), 5, 3, 0.0, 0.0, 0.0, 0.0)
+    first = channel.monte_carlo(p, 20, 3, SPREADS)
+    assert channel.monte_carlo(p, 20, 3, SPREADS) == first
+    flat = channel.monte_carlo(dataclasses.replace(p, noise_mv=1e-12), 5, 3, NO_SPREAD)
     for residual in flat:
         assert residual == pytest.approx(1000 * 0.09 / CI, abs=0.5)
-    shifted = channel.monte_carlo(dataclasses.replace(p, noise_mv=1e-12), 5, 3, 0.0, 0.0, 0.0, 4.0)
+    shifted = channel.monte_carlo(dataclasses.replace(p, noise_mv=1e-12), 5, 3,
+                                  dataclasses.replace(NO_SPREAD, comparator_mean_mv=4.0))
     for residual in shifted:
         assert residual == pytest.approx(1000 * 0.19 / CI, abs=0.5)
+
+
+def test_wider_comparator_spread_widens_the_residuals():
+    p = dataclasses.replace(ideal(), noise_mv=1e-12)
+    narrow = channel.monte_carlo(p, 300, 4, dataclasses.replace(NO_SPREAD, comparator_sigma_mv=1.0))
+    wide = channel.monte_carlo(p, 300, 4, dataclasses.replace(NO_SPREAD, comparator_sigma_mv=8.0))
+    assert max(map(abs, wide)) > max(map(abs, narrow)) + 2.0
 
 
 def test_array_draw_is_centred():
     import random
 
     rng = random.Random(5)
-    arrays = [channel.draw_array(rng) for _ in range(200)]
+    arrays = [channel.draw_array(rng, 0.004, 0.0015) for _ in range(200)]
     assert sum(array.fixed for array in arrays) / 200 == pytest.approx(48, rel=1e-3)
     assert sum(array.bits[4] for array in arrays) / 200 == pytest.approx(16, rel=2e-3)
+
+
+# SPREADS FROM SAMPLES
+
+def samples(**changes):
+    values = {"offset_mv": [1.0, 3.0], "reset_charge_fc": [-80.0, -70.0, -90.0], "trip_mv": [2.0, 4.0],
+              "unit_pf": [0.099, 0.101], "plate_pf": [0.69, 0.71]}
+    values.update(changes)
+    return values
+
+
+def test_spreads_known_answer():
+    spreads = channel.spreads_from(samples())
+    assert spreads.offset_sigma_mv == pytest.approx(math.sqrt(2))
+    assert spreads.charge_sigma_fc == pytest.approx(10.0)
+    assert spreads.comparator_mean_mv == pytest.approx(3.0)
+    assert spreads.comparator_sigma_mv == pytest.approx(math.sqrt(2))
+    assert spreads.unit_sigma == pytest.approx(0.001 * math.sqrt(2) / 0.1)
+    assert spreads.plate_sigma == pytest.approx(0.01 * math.sqrt(2) / 0.7)
+
+
+@pytest.mark.parametrize("name, values", [("trip_mv", [2.0]), ("offset_mv", [1.0, math.nan]), ("unit_pf", [])])
+def test_spreads_refuse_too_few_or_garbled_samples(name, values):
+    with pytest.raises(channel.ModelError, match=name):
+        channel.spreads_from(samples(**{name: values}))
+
+
+def test_spreads_refuse_a_missing_figure():
+    values = samples()
+    del values["plate_pf"]
+    with pytest.raises(channel.ModelError, match="plate_pf"):
+        channel.spreads_from(values)
 
 
 # BENCH SCRIPT
@@ -292,6 +344,26 @@ def test_code_must_be_a_code():
             bench.code_of({"code": value}, "step")
     with pytest.raises(channel.ModelError):
         bench.code_of({}, "step")
+
+
+def test_mismatch_header_switches_mismatch_and_seed(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = bench.mismatch_header(1007).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=1007" in text
+
+
+@pytest.mark.parametrize("body", [".option seed=1\n", ".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n.option seed=1\n"])
+def test_header_without_a_mismatch_switch_or_seed_fails(tmp_path, monkeypatch, body):
+    header = tmp_path / "header.spice"
+    header.write_text(body)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_header(1001)
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

@@ -2,8 +2,9 @@
 # Packages that the build and the tests use beyond the machine's EDA tools.
 set -euo pipefail
 
+# Verilator and a C++ compiler build the SAR's RTL model for ngspice's d_cosim.
 missing=()
-for tool in make patch rsync; do
+for tool in make patch rsync verilator g++; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if ((${#missing[@]})); then
