@@ -5,9 +5,10 @@ JOBS ?= 8
 export TMPDIR ?= /tmp
 
 SAR_NETLIST := build/sar/sar.spice
+SAR_GATES := build/sar/sar_gates.v
 SAR_COSIM := build/sar/sar_cosim.so
 
-.PHONY: all setup sar sar-tb flow gmid layout layout-png datasheet-plots transfer test check signoff pending crossings clean
+.PHONY: all setup sar sar-tb flow gmid layout layout-png datasheet-plots transfer test check signoff pending convergence crossings clean
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := opamp bias switches comparator refarray ci
@@ -15,9 +16,9 @@ LAYOUT_CELLS := opamp bias switches comparator refarray ci
 all: sar gmid layout
 
 # BUILD
-sar: $(SAR_NETLIST) $(SAR_COSIM)
+sar: $(SAR_NETLIST) $(SAR_GATES) $(SAR_COSIM)
 
-$(SAR_NETLIST): rtl/sar.sv rtl/sar.tcl
+$(SAR_NETLIST) $(SAR_GATES) &: rtl/sar.sv rtl/sar.tcl
 	mkdir -p build/sar
 	yosys -q -c rtl/sar.tcl
 
@@ -48,14 +49,15 @@ doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
 
 # LOGIC BENCH
-# Icarus run of the self-checking SAR bench; it prints failures and x_outputs. The sign-off's
-# sar_tb bench runs this target with SAR_TB_DIR set to its run folder.
+# The self-checking SAR bench in Icarus on the RTL and on the channel's gate netlist (with the
+# kit's functional models); it prints cases, failures and x_outputs summed over both, and each
+# design's own counts. The sign-off's sar_tb bench runs this target with SAR_TB_DIR set to its
+# run folder.
 SAR_TB_DIR ?= build/sar
 
-sar-tb:
+sar-tb: $(SAR_GATES)
 	mkdir -p $(SAR_TB_DIR)
-	iverilog -g2012 -o $(SAR_TB_DIR)/sar_tb.vvp rtl/sar.sv rtl/sar_tb.sv
-	vvp -n $(SAR_TB_DIR)/sar_tb.vvp
+	$(PYTHON) rtl/sar_bench.py $(SAR_TB_DIR)
 
 # LOGIC FLOW
 # The stock OpenROAD flow on the SAR, as the sign-off's flow bench runs it.
@@ -90,6 +92,15 @@ signoff: sar layout
 
 pending:
 	cat signoff/pending
+
+# CONVERGENCE RECORD
+# The channel's decks that read VOUT, from the last sign-off run of signoff/channel.toml, run
+# again at tt with a halved time step and with reltol 1e-4 (tools/convergence.py).
+CONVERGENCE_RUNS := transfer/tt settling/tt trim/tt_sample_1 comp_offset/tt_sample_1 model/tt supply/tt
+
+convergence:
+	$(PYTHON) tools/convergence.py --jobs $(JOBS) build/convergence.md \
+		$(addprefix build/signoff/channel/spec/,$(CONVERGENCE_RUNS))
 
 # CROSSINGS OUTSIDE CI
 crossings: sar layout

@@ -176,8 +176,7 @@ and the crossings target. The plan was then revised for the drawn core and read 
      - The reset switch's PMOS is removed, since it never conducts at VB. That leak, not the
        gain, set the INL there: without it the first-cut op-amp gave 0.0087 %. The NMOS
        cascodes were still lengthened for 2.5 dB more gain at the top of the swing.
-     - ``make crossings`` on the drawn blocks, recorded in the README; ``switches_dev`` for
-       the leak
+     - ``make crossings`` on the drawn blocks, recorded in the README
    * - DR13
      - The planted start-up fault patched the bias schematic only. With the bias drawn, the
        channel simulates the drawn bias, which kept the start-up device, and the fault would
@@ -246,3 +245,103 @@ simulations of the reviewer's own on the kit's models. The bias was then changed
        the README). A half-size dummy switch on INN clocked by PHI1B would cut the drift to
        0.28 mV by the reviewer's bench.
      - ``trim.residual_mv`` at every corner with 8 samples
+
+Review of the drawn core
+------------------------
+
+The channel as it stood with the specification met (op-amp, bias and switches drawn, model,
+flow and datasheet built) was read against its sources, layouts and a clean-clone CI run, with
+short runs outside the project. The logic and its timing were found sound. The faults below
+were then mended, and the comparator, the reference array and Ci were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR16
+     - The op-amp's output stage reached each rail through one via3 while M7 carries 0.81 to
+       0.90 mA, against about 0.48 mA a via3 at 90 C in the kit's technology LEF. M6's via2s
+       ran at 85 to 94 % of their limit. No sign-off check looks at electromigration.
+     - serious
+     - Every junction of a DC supply or output path in the drawn blocks is a via array sized
+       for twice its current at ff and 85 C (18 via3 on each output-stage riser, 6 via2 on
+       each strap). The layout scripts draw them with ``junction`` from layout/draw.tcl and
+       print a table of each junction's cuts and current, written beside the GDS.
+     - tests/test_vias.py runs tools/vias.py on every drawn block: it counts the cuts in the
+       GDS itself and holds them to twice the current against the technology LEF's limits
+   * - DR17
+     - Every guard ring was contacted on two sides and tied to its rail by one via on one
+       side. M7's N-well ring reached VDDA at one end only, about 4 kohm through li1 from the
+       other, around the devices that drive the VOUT pin.
+     - serious
+     - Rings are contacted on all four sides short of the corners and strapped to their rails
+       on both sides. A P+ ring on VSS surrounds M7's well and an N-well ring on VDDA
+       surrounds M6. The switches' tap rows turn into contacted columns at both cell edges.
+     - the layout scripts and the pictures in doc/; DRC and LVS of each block
+   * - DR18
+     - The model's agreement row was met by the charge equation plus an injection read from
+       the same clocked channel as the step it was compared with. The charge equation alone
+       is 0.32 % off, inside the 1 % row.
+     - serious
+     - The switches' charge on the input node comes from the switches alone with the node's
+       own capacitance (model/switching.spice), not from the clocked channel. The model is
+       also held to a figure it is not built from, the output at 63.9 pF with code 16, in a
+       row of the project's own. The README says that the ideal charge equation alone passes
+       the 1 % row.
+     - ``model.step_error_pct`` (model_agreement) and ``model.code16_error_mv``
+       (model_code16, at most 0.5 mV) at every corner
+   * - DR19
+     - The channel's benches were not converged at CI's settings: the model's step deck read
+       2.986 mV above VB at tt against 4.147 mV with the clock-edge breakpoints, the transfer
+       bench had none, and its mid-point moved 1.9 mV with the clock's duty cycle. In the
+       settling bench at ff, VOUT in reset alternated by 19 uV from step to step, the
+       trapezoidal rule's ringing.
+     - serious
+     - Every channel deck that reads VOUT includes benches/edge_steps.spice, which holds the
+       clock-edge breakpoints and sets Gear integration.
+     - doc/convergence.md, made by ``make convergence`` from a sign-off run at tt: each
+       figure with a halved time step and with reltol 1e-4 beside CI's own
+   * - DR20
+     - The Monte Carlo drew from constants typed into the model (the comparator's mean and
+       sigma, the op-amp's offset sigma, the injection's spread), so a change to a block
+       would not move the yield.
+     - serious
+     - The mc bench simulates its spreads in its own run, over twelve mismatch samples on
+       seeds of its own through the sign-off's header with the kit's mismatch switched on:
+       the op-amp's offset, the switches' charge on the input node, the comparator's trip
+       point with the channel's source impedances, and replicas of the array's and Ci's
+       units.
+     - ``mc`` (mc_yield), which prints each spread
+   * - DR21
+     - The flow's fast corner was ff at 100 C, while hold is worst at ff and -40 C
+       (0.1937 ns against 0.2065 ns).
+     - minor
+     - The flow times the fast library at -40 C as a third corner.
+     - ``flow`` (flow_hold, worst of three corners)
+   * - DR22
+     - The channel simulated a second synthesis of the RTL while the flow placed another;
+       nothing tied them.
+     - minor
+     - sar_tb runs its self-checking cases on the RTL and on the channel's gate netlist, and
+       the flow bench runs them on its final netlist, each with the kit's functional models.
+       New cases: FUSE changing during a search, TRIM pulses shorter than a period, the clock
+       stopped in each phase, and a comparator model that decides on the code held through
+       phi2.
+     - ``sar_tb`` (logic_bench, logic_reset) and ``flow`` (logic_netlist,
+       logic_netlist_reset)
+   * - DR23
+     - With VB fed through 200 ohm the search at tt ended three codes low (residual 15.9 mV),
+       and through 1 kohm five to seven codes low (28.6 to 31.8 mV). The comparator's strobe
+       kicked VB by 8 mV through 50 ohm and 30 mV through 1 kohm, and its trip point moved by
+       16.7 mV between the two.
+     - serious
+     - The comparator holds VB on 21.8 pF of MIM units inside its cell, which takes the kick
+       to 5.3 mV and the trip point's shift to 0.9 mV between 50 ohm and 1 kohm.
+     - ``trim.residual_mv`` with VB through 1 kohm: residual_vb_1k_tt (4 samples at tt) and
+       residual_vb_1k (ss and ff)
+

@@ -9,11 +9,12 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/sar.sdc
 
 # CORNERS
 # The slow library is the kit's slowest near the channel's 1.62 V supply (cold, by temperature
-# inversion), and the fast one its fastest near 1.98 V (hot).
+# inversion). The fast library near 1.98 V is timed at 100 C and at -40 C, where hold is worst.
 export KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast fast_cold
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_COLD_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import json
 import math
 import os
@@ -9,13 +10,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "fast_cold")
 CHECKS = ("setup", "hold")
 THREADS = 2
 DESIGN_FOLDER = "sky130hd/sar/base"
 
 # OpenSTA gives 1e30 as the slack of a check that no path reaches.
 UNTIMED = 1e29
+
+_spec = importlib.util.spec_from_file_location("sar_bench", ROOT / "rtl" / "sar_bench.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 class FlowError(Exception):
@@ -87,11 +92,30 @@ def figures(orfs):
         raise FlowError(f"{final_log.name}: core area {area} is not positive")
 
     slack = read_corner_slack(read_text(slack_report))
-    return {
+    found = {
         "route_violations": f"{int(violations)}",
         "setup_slack_ns": f"{worst(slack, 'setup'):.4f}",
         "hold_slack_ns": f"{worst(slack, 'hold'):.4f}",
         "area_um2": f"{area:.2f}",
+    }
+    for corner in CORNERS:
+        for check in CHECKS:
+            found[f"{check}_slack_{corner}_ns"] = f"{slack[(corner, check)]:.4f}"
+    return found
+
+
+# LOGIC BENCH ON THE FINAL NETLIST
+# sar_tb runs on the routed netlist here, because benches share no results.
+
+def netlist_figures(orfs, folder):
+    netlist = orfs / "results" / DESIGN_FOLDER / "6_final.v"
+    try:
+        found = bench.run("flow", netlist, folder)
+    except bench.BenchError as error:
+        raise FlowError(f"logic bench on the final netlist, {error}") from None
+    return {
+        "netlist_failures": f"{found['failures']}",
+        "netlist_x_outputs": f"{found['x_outputs']}",
     }
 
 
@@ -121,10 +145,12 @@ def main(argv):
     if len(argv) != 2:
         print("usage: flow/run.py WORK_FOLDER", file=sys.stderr)
         return 2
-    orfs = Path(argv[1]).resolve() / "orfs"
+    work = Path(argv[1]).resolve()
+    orfs = work / "orfs"
     try:
         run_flow(orfs)
         found = figures(orfs)
+        found.update(netlist_figures(orfs, work / "netlist_tb"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

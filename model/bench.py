@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -113,10 +114,13 @@ def model_bench():
     transistor = channel.need(step, "step", "transistor_step_v")
     error = channel.step_error_pct(model.total_v, transistor)
 
-    # a figure the model was not built from: the untrimmed output at the trim sensor value
+    # a figure the model was not built from: the untrimmed output at the trim sensor value, with
+    # the switches' charge taken at that sensor value too
     untrimmed = run_deck("code16", conditions(channel.TRIM_SENSOR_PF))
     untrimmed_transistor = channel.need(untrimmed, "code16", "code16_step_v")
-    untrimmed_model = channel.output_step(p, channel.TRIM_SENSOR_PF, 16).total_v
+    switching = run_deck("switching", conditions(channel.TRIM_SENSOR_PF), tag="_trim")
+    at_trim = dataclasses.replace(p, reset_charge_fc=channel.need(switching, "switching", "reset_charge_fc"))
+    untrimmed_model = channel.output_step(at_trim, channel.TRIM_SENSOR_PF, 16).total_v
 
     show_parameters(p)
     show("code", code)
@@ -125,6 +129,7 @@ def model_bench():
     show("model_step_v", model.total_v)
     show("transistor_step_v", transistor)
     show("step_error_pct", error)
+    show("code16_reset_charge_fc", at_trim.reset_charge_fc)
     show("code16_model_mv", 1000 * untrimmed_model)
     show("code16_transistor_mv", 1000 * untrimmed_transistor)
     show("code16_error_mv", 1000 * abs(untrimmed_model - untrimmed_transistor))

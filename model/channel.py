@@ -20,13 +20,16 @@ READ_MARGIN_US = 0.01          # VOUT is read this long before CLK rises, while 
 GAIN_LEVELS = 9
 SOURCES = {
     "vb_v": ("gain", "vb_level"),
-    "unit_pf": ("gain", "unit_pf"),
     "plate_pf": ("gain", "plate_pf"),
     "slew_rise_v_per_us": ("slew", "slew_rise_v_per_us"),
     "slew_fall_v_per_us": ("slew", "slew_fall_v_per_us"),
     "loop_sensor_pf": ("loop", "loop_sensor_pf"),
     "loop_code": ("loop", "code"),
     "reference_gain": ("loop", "reference_gain"),
+    "sensor_gain": ("loop", "sensor_gain"),
+    "sensor_gain_low": ("loop", "sensor_gain_low"),
+    "sensor_step_pf": ("loop", "sensor_step_pf"),
+    "reference_gain_code0": ("loop", "reference_gain_code0"),
     "beta": ("loop", "beta"),
     "unity_integrate_hz": ("loop", "f_unity_int"),
     "unity_reset_hz": ("loop", "f_unity_rst"),
@@ -37,7 +40,7 @@ SOURCES = {
     "phi1_delay_us": ("switching", "phi1_delay_us"),
     "phi1_fall_us": ("switching", "phi1_fall_us"),
 }
-POSITIVE = {"vb_v", "unit_pf", "plate_pf", "slew_rise_v_per_us", "slew_fall_v_per_us", "loop_sensor_pf",
+POSITIVE = {"vb_v", "plate_pf", "sensor_gain", "sensor_gain_low", "sensor_step_pf", "reference_gain_code0", "slew_rise_v_per_us", "slew_fall_v_per_us", "loop_sensor_pf",
             "reference_gain", "beta", "unity_integrate_hz", "unity_reset_hz", "noise_mv", "phi2_delay_us", "phi1_delay_us",
             "phi1_fall_us"}
 
@@ -50,7 +53,6 @@ class ModelError(ValueError):
 class Parameters:
     vb_v: float
     vexc_v: float
-    unit_pf: float
     plate_pf: float
     gain_levels_v: tuple
     gains: tuple
@@ -59,6 +61,10 @@ class Parameters:
     loop_sensor_pf: float
     loop_code: float
     reference_gain: float
+    sensor_gain: float
+    sensor_gain_low: float
+    sensor_step_pf: float
+    reference_gain_code0: float
     beta: float
     unity_integrate_hz: float
     unity_reset_hz: float
@@ -134,16 +140,32 @@ def parameters(decks, vexc_v):
 
 # CAPACITORS
 
+def feedback_total_pf(p):
+    """All that joins INN to VOUT: a step of the sensor over the step of VOUT/VEXL it makes."""
+    step = p.sensor_gain - p.sensor_gain_low
+    if step <= 0:
+        raise ModelError("the loop deck's sensor gain does not grow with the sensor")
+    return p.sensor_step_pf / step
+
+
+def unit_pf(p):
+    """The drawn array's unit: the reference gain's step from code 0 to the loop deck's code."""
+    step = p.reference_gain - p.reference_gain_code0
+    if step <= 0 or p.loop_code < 1:
+        raise ModelError("the loop deck's reference gain does not grow with the code")
+    return step * feedback_total_pf(p) / p.loop_code
+
+
 def reference_pf(p, code, array=NOMINAL):
     if not 0 <= code < 2 ** CODE_BITS:
         raise ModelError(f"code {code} is outside the array")
     units = array.fixed + sum(size for bit, size in enumerate(array.bits) if code >> bit & 1)
-    return p.unit_pf * units
+    return unit_pf(p) * units
 
 
 def coupling_pf(p):
     """What joins INN to VOUT besides the plates, mostly layout coupling in the drawn blocks."""
-    return reference_pf(p, int(p.loop_code)) / p.reference_gain - PLATES * p.plate_pf
+    return feedback_total_pf(p) - PLATES * p.plate_pf
 
 
 def feedback_pf(p, array=NOMINAL):

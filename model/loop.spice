@@ -59,6 +59,16 @@ let reference_gain = mag(v(vout)/v(vrh))
 echo "reference_gain = $&reference_gain"
 alter vrh_src ac = 0
 
+* The sensor drive puts csens into the same loop, so VOUT/VEXL gives csens over all that joins
+* INN to VOUT. The wiring of the VRH and VEXL lines couples into INN as well but never
+* switches, so the feedback capacitance and the array's unit come from differences, taken at
+* the end of this deck: 200 pF less sensor, and code 0.
+alter vexl_src ac = 1
+ac lin 1 1k 1k
+let sensor_gain = mag(v(vout)/v(vexl))
+echo "sensor_gain = $&sensor_gain"
+alter vexl_src ac = 0
+
 * noise, while the probe's sources carry no AC
 alter vb_src ac = 1
 noise v(vout) vb_src dec 20 10 25k
@@ -105,4 +115,34 @@ let ti = (1 - returned)/returned
 let tloop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
 let tloop_mag = mag(tloop)
 meas ac f_unity_rst when tloop_mag=1 fall=1
+
+* SENSOR AND ARRAY DIFFERENCES
+alterparam clk_hi = 0
+alterparam clk_lo = 0
+alterparam vlevel = $fs_value
+let low_sensor = loop_sensor - 200e-12
+set low_sensor_value = "$&low_sensor"
+alterparam csens = $low_sensor_value
+alterparam f0 = 0
+alterparam f1 = 0
+alterparam f2 = 0
+alterparam f3 = 0
+alterparam f4 = 0
+reset
+op
+let off_level = abs(v(vout) - $fs_value)
+if off_level > 0.05
+  echo "error: VOUT sits off full scale in the difference runs"
+end
+alter vprobe ac = 0
+alter vrh_src ac = 1
+ac lin 1 1k 1k
+let reference_gain_code0 = mag(v(vout)/v(vrh))
+echo "reference_gain_code0 = $&reference_gain_code0"
+alter vrh_src ac = 0
+alter vexl_src ac = 1
+ac lin 1 1k 1k
+let sensor_gain_low = mag(v(vout)/v(vexl))
+echo "sensor_gain_low = $&sensor_gain_low"
+echo "sensor_step_pf = 200"
 .endc

@@ -1,10 +1,12 @@
-# Synthesise rtl/sar.sv to sky130_fd_sc_hd cells and write build/sar/sar.spice for ngspice.
+# Synthesise rtl/sar.sv to sky130_fd_sc_hd cells and write build/sar/sar.spice for ngspice,
+# with the same netlist in Verilog (build/sar/sar_gates.v) for the logic bench.
 # Run from the project root: TMPDIR=/tmp yosys -q -c rtl/sar.tcl
 
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set cells_spice $kit/spice/sky130_fd_sc_hd.spice
 set output build/sar/sar.spice
+set gates build/sar/sar_gates.v
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sar_yosys_[pid]]
 file mkdir $scratch [file dirname $output]
 
@@ -101,4 +103,9 @@ foreach line $lines {
     puts $handle $line
 }
 close $handle
+
+# GATE-LEVEL VERILOG
+# It is written after the SPICE because write_verilog sorts the cells. It keeps the rails on
+# every cell, so the kit's models check them.
+yosys write_verilog -noattr $gates
 file delete -force $scratch

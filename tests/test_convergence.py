@@ -63,11 +63,15 @@ def test_script_writes_its_table(tmp_path):
 
 # BAD INPUT
 
-def test_deck_without_a_step_fails():
+def test_transient_without_a_step_fails():
     with pytest.raises(ValueError):
-        convergence.halve_steps("title\n.control\nop\n.endc\n")
+        convergence.halve_steps("title\n.control\ntran 1n 1u\n.endc\n")
     with pytest.raises(ValueError):
         convergence.halve_steps("title\n.control\ntran 1n 1u 0 fast\n.endc\n")
+
+
+def test_deck_without_a_transient_has_no_step_to_halve():
+    assert convergence.halve_steps("title\n.control\nop\n.endc\n") is None
 
 
 def test_log_without_figures_fails(tmp_path):

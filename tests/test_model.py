@@ -17,9 +17,10 @@ OTHERS = 10.0
 
 def ideal(**changes):
     values = dict(
-        vb_v=0.35, vexc_v=0.1, unit_pf=0.1, plate_pf=CI / channel.PLATES, gain_levels_v=(0.0, 3.0), gains=(1e30, 1e30),
+        vb_v=0.35, vexc_v=0.1, plate_pf=CI / channel.PLATES, gain_levels_v=(0.0, 3.0), gains=(1e30, 1e30),
         slew_rise_v_per_us=1e12, slew_fall_v_per_us=1e12, loop_sensor_pf=321.3, loop_code=16,
-        reference_gain=6.4 / CI, beta=CI / (CI + 321.3 + OTHERS), unity_integrate_hz=1e15, unity_reset_hz=1e15,
+        reference_gain=6.4 / CI, sensor_gain=321.3 / CI, sensor_gain_low=121.3 / CI, sensor_step_pf=200.0,
+        reference_gain_code0=4.8 / CI, beta=CI / (CI + 321.3 + OTHERS), unity_integrate_hz=1e15, unity_reset_hz=1e15,
         noise_mv=0.1, offset_mv=0.0, reset_charge_fc=0.0, phi2_delay_us=0.05, phi1_delay_us=0.08, phi1_fall_us=0.0014)
     values.update(changes)
     return channel.Parameters(**values)
@@ -57,6 +58,7 @@ def test_ideal_channel_at_every_code():
 def test_ideal_parameters_leave_no_coupling_and_the_intended_node():
     p = ideal()
     assert channel.coupling_pf(p) == pytest.approx(0.0, abs=1e-12)
+    assert channel.unit_pf(p) == pytest.approx(0.1)
     assert channel.node_pf(p, 63.9) == pytest.approx(63.9 + OTHERS)
 
 
@@ -69,12 +71,34 @@ def test_double_drive_doubles_the_sensor_charge():
 
 
 def test_double_plates_halve_the_step():
-    p = ideal(plate_pf=2 * CI / channel.PLATES, reference_gain=6.4 / 50.0, beta=50.0 / (50.0 + 321.3 + OTHERS))
+    p = ideal(plate_pf=2 * CI / channel.PLATES, reference_gain=6.4 / 50.0, sensor_gain=321.3 / 50.0,
+              sensor_gain_low=121.3 / 50.0, reference_gain_code0=4.8 / 50.0, beta=50.0 / (50.0 + 321.3 + OTHERS))
     assert channel.output_step(p, 321.3, 16).total_v == pytest.approx(charge_equation(321.3, 16) / 2, rel=1e-9)
 
 
+def test_double_sensor_gain_halves_the_feedback_and_the_unit():
+    p = ideal(sensor_gain=2 * 321.3 / CI, sensor_gain_low=2 * 121.3 / CI)
+    assert channel.feedback_total_pf(p) == pytest.approx(CI / 2)
+    assert channel.unit_pf(p) == pytest.approx(0.05)
+    assert channel.coupling_pf(p) == pytest.approx(-CI / 2)
+
+
+def test_line_coupling_that_never_switches_cancels():
+    bus = 0.05 / CI
+    p = ideal(sensor_gain=321.3 / CI + bus, sensor_gain_low=121.3 / CI + bus,
+              reference_gain=6.4 / CI + bus, reference_gain_code0=4.8 / CI + bus)
+    assert channel.feedback_total_pf(p) == pytest.approx(CI)
+    assert channel.unit_pf(p) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("changes", [dict(sensor_gain_low=321.3 / CI), dict(reference_gain_code0=6.4 / CI)])
+def test_gains_that_do_not_grow_fail(changes):
+    with pytest.raises(channel.ModelError):
+        channel.unit_pf(ideal(**changes))
+
+
 def test_double_unit_doubles_the_reference_charge():
-    p = ideal(unit_pf=0.2, reference_gain=12.8 / CI)
+    p = ideal(reference_gain=12.8 / CI, reference_gain_code0=9.6 / CI)
     assert channel.output_step(p, 321.3, 16).total_v == pytest.approx((32.13 - 12.8) / CI, rel=1e-9)
 
 
@@ -158,7 +182,7 @@ def test_deck_values_give_the_parameters():
     assert p.gains[0] == 4e5
 
 
-@pytest.mark.parametrize("deck, name", [("gain", "unit_pf"), ("loop", "beta"), ("switching", "reset_charge_fc"),
+@pytest.mark.parametrize("deck, name", [("loop", "sensor_gain"), ("loop", "beta"), ("switching", "reset_charge_fc"),
                                         ("slew", "slew_rise_v_per_us"), ("gain", "gain_4")])
 def test_missing_parameter_fails_and_names_its_deck(deck, name):
     decks = deck_values()

@@ -1,15 +1,17 @@
 """Reruns sign-off decks with tighter settings and tables how far each printed figure moves.
 
-Usage: python3 tools/convergence.py OUT.md RUN_FOLDER [RUN_FOLDER ...]
+Usage: python3 tools/convergence.py [--jobs N] OUT.md RUN_FOLDER [RUN_FOLDER ...]
 
 Each RUN_FOLDER is one run of a bench from a sign-off (for example
 build/signoff/channel/spec/transfer/tt). Every deck there (X.sp with its log X.log) is run
 again twice in a scratch copy: once with every transient's largest step halved, once with
 reltol = 1e-4. The table gives each figure that the deck printed in all three runs and its
-largest change, in the figure's own unit. The reruns take the sign-off's ngspice start-up file
+largest change, in the figure's own unit. A deck with no transient has no step to halve, and
+its row says so. Up to N folders run at once. The reruns take the sign-off's ngspice start-up file
 from the run's spice/ folder. A deck that fails, or a figure missing from a rerun, makes the
 script exit non-zero.
 """
+import concurrent.futures
 import os
 import re
 import shutil
@@ -42,9 +44,11 @@ def seconds(word):
 
 
 def halve_steps(deck):
-    count = len(TRAN.findall(deck))
-    if count == 0:
-        raise ValueError("the deck has no transient with a largest step to halve")
+    """The deck with every transient's largest step halved, or None when it has no transient."""
+    if not re.search(r"(?im)^\s*tran\s", deck):
+        return None
+    if not TRAN.search(deck):
+        raise ValueError("a transient gives no largest step to halve")
     return TRAN.sub(lambda match: f"{match[1]}{seconds(match[2]) / 2:.6g}", deck)
 
 
@@ -91,13 +95,15 @@ def compare(folder):
         if not base:
             raise ValueError(f"{log} printed no figure")
         text = deck.read_text()
-        halved = rerun(folder, deck.name, halve_steps(text))
+        halved_deck = halve_steps(text)
+        halved = rerun(folder, deck.name, halved_deck) if halved_deck else None
         tight = rerun(folder, deck.name, tighten_reltol(text))
         for name, value in base.items():
-            if name not in halved or name not in tight:
+            if name not in tight or (halved is not None and name not in halved):
                 raise ValueError(f"{deck}: {name} is missing from a rerun")
-            moved = max(abs(halved[name] - value), abs(tight[name] - value))
-            rows.append((f"{folder}", deck.stem, name, value, halved[name], tight[name], moved))
+            changes = [abs(tight[name] - value)] + ([abs(halved[name] - value)] if halved else [])
+            rows.append((f"{folder}", deck.stem, name, value, halved[name] if halved else None, tight[name],
+                         max(changes)))
     return rows
 
 
@@ -105,16 +111,23 @@ def table(rows):
     lines = ["| Run | Deck | Figure | CI's settings | Halved step | reltol 1e-4 | Largest change |",
              "|---|---|---|---|---|---|---|"]
     for folder, deck, name, value, halved, tight, moved in rows:
-        lines.append(f"| {folder} | {deck} | {name} | {value:.7g} | {halved:.7g} | {tight:.7g} | {moved:.3g} |")
+        halved_text = "no transient" if halved is None else f"{halved:.7g}"
+        lines.append(f"| {folder} | {deck} | {name} | {value:.7g} | {halved_text} | {tight:.7g} | {moved:.3g} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
+    jobs = 1
+    if len(argv) > 2 and argv[1] == "--jobs":
+        jobs = int(argv[2])
+        argv = argv[:1] + argv[3:]
     if len(argv) < 3:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     try:
-        rows = [row for folder in argv[2:] for row in compare(Path(folder))]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(compare, map(Path, argv[2:])))
+        rows = [row for folder_rows in found for row in folder_rows]
     except (OSError, ValueError, RuntimeError) as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1

@@ -65,7 +65,20 @@ from the schematic unless a line says otherwise.
   the stretched run in a shell variable, which keeps six digits, about 0.001 % of the step.
   At tt the integration error read 0.0023 % against 0.0028 % from the waveform. The phase
   ends are now read from the first run's plot by name, at the seven digits that meas keeps.
-
+- **Icarus in d_cosim saw no ports, then lost them after a reset.** With rtl/sar.sv's ANSI
+  `logic` ports, d_cosim with Icarus found 0 of 9 inputs and 0 of 6 outputs. A wrapper with
+  plain ports worked for the first run, but after `reset` the held and untrimmed runs again
+  found no ports, and their code lines read 0 (residual 68 mV at tt). The trim bench's search
+  now runs the RTL as a Verilator model (rtl/sar_cosim.v, one input and one output vector),
+  which survives a reset. An `.if` that kept the SAR out of the held runs broke the kit's
+  parameter parsing ("Undefined parameter [crdlm1]") and was dropped.
+- **The RTL model's code lines stayed at 0 in the held run.** d_cosim passes a change of an
+  input to the outputs, but the fuse lines were steady from time zero, so CODE never left 0.
+  The board's fuse sources now rise after the first nanosecond, like pins set after power-up.
+- **Reset charge read before phi2 was the drive switch's.** The first switching deck read INN
+  just before phi2 rose and found -1.79 pC at 321.3 pF. Most of it was the drive switch's
+  charge on SDRV, coupled through the sensor, which phi2's drive takes back. The deck now reads
+  INN late in phi2 (-90 fC at tt, 3.6 mV at the output).
 ## Circuits
 
 - **Reset switch leaked at the top of the swing.** At fast and hot on 1.62 V with cap low,
@@ -125,7 +138,43 @@ from the schematic unless a line says otherwise.
   the minimum metal1 area. A metal1 bar joins them.
 - **Cc units shorted comp to OUT.** The unit array was placed from M7's right edge, so it
   landed on Rz once M7 became narrower. It is anchored to its own column now.
-
+- **Extracted reference array 5.5 % large.** The array's mean step was 105.5 fF at tt
+  against 99.97 fF on the schematic, so the trim ended four codes low (13 against 17) and the
+  transfer's baseline sat 14 mV low. Magic counts metal4 over capm as metal4 over metal3,
+  although capm shields it, and the units had the generator's full top contact under 5.5 um
+  strips of TOP. The units now take the narrowest contact (ccov 1) and TOP a 0.4 um strip over
+  it; the step is 101.5 fF (1.5 % over the schematic). Ci had the same error (1.2 pF) and was
+  drawn the same way from the start.
+- **Reference array LVS: two units' top plates open.** After the narrow strips went in, the
+  joins of the outer columns under the spare places still started at the old strips' edges.
+  They now start at the contact's strip.
+- **Comparator decided high at every input after extraction.** The dp spine ran beside the
+  clkb spine (6 fF against 2 fF on dn). VSS and VDDA shield spines now run around the sn/sp
+  and dn/dp pairs, and track orders read the same from either end with A and B swapped, which
+  took the extracted offset from 11 to 16 mV down to -0.2 to 1.8 mV.
+- **Comparator at ss took 11 to 12 ns on the extracted netlist** (5.0 ns on the schematic),
+  from 30 to 55 fF of spine wiring on nodes driven by 0.5 to 1 um devices. Spines are cut to
+  the span they serve and the buffers, SR latch and output inverter are larger (9.5 ns).
+- **Comparator LVS.** Three metal2 tracks over 0.5 um of diffusion shorted dnb and dpb to VSS,
+  and rows under 2 um reached their sources only through the well. Single-device rows carry
+  only their drain track, and a body track with both ring sides tied runs under each row.
+- **Reference array LVS: one PMOS too many.** Magic names generated cells by a hash of their
+  parameters, and "w 3.0 nf 2" got the cell of "w 4.0 nf 6". Finger widths are written with
+  two decimals.
+- **Reference array LVS: VRH and VRL open on the PMOS side, and a NAND wired differently.**
+  The reference riser stopped at its metal3 track below the PMOS bar, and the clock phase
+  drove the VSS-side NMOS. The riser runs to the higher bar and the phase takes the
+  output-side input.
+- **Ci extracted 5 % large** with the generator's full top contact (1.23 pF of INN to VOUT that
+  the chip does not have, as for the array). The contact is drawn at its minimum width.
+- **New ring ties failed DRC** (KLayout m2.5, Magic via.5a) in the op-amp, where bare via1
+  squares on the generator's 0.23 um ring bars missed the enclosure on two adjacent sides. They
+  use the script's widened stripe vias now.
+- **Junction vias painted as bare contacts failed m2.5 and via2.5** in the reference array.
+  Each junction now has its metal pads.
+- **Planted faults no longer applied** after the op-amp's, bias's and switches' scripts were
+  rewritten for the via arrays and rings. The patches were rebased, and the bias's patch takes
+  the sense ring's top from the device that stays.
 ## Logic
 
 - **An interrupted search resumed.** With TRIM dropped for one period after a decision, the
@@ -150,7 +199,13 @@ from the schematic unless a line says otherwise.
   RST_N and FUSE no input delay, so OpenSTA's check_setup reported the synchroniser's first
   flip-flop as unconstrained. They now have a zero input delay ahead of their exceptions
   (a bounded delay into the synchroniser for TRIM and RST_N, a false path for FUSE).
-
+- **Yosys renumbered the channel's SAR netlist** when rtl/sar.tcl first wrote the gate-level
+  Verilog before the SPICE netlist, since `write_verilog` sorts the cells. The Verilog is
+  written last, and build/sar/sar.spice is unchanged.
+- **The SAR bench's new cases did not compile** (`before` is a SystemVerilog keyword), vvp
+  could not open its compiled file from a relative run folder, and a 1 ns TRIM pulse ended
+  exactly on a falling edge. The variable was renamed, the folder made absolute, and the pulse
+  is 2 ns, 1 ns either side of the edge.
 ## Model
 
 - **Gain read 30 dB low at ff.** The model's gain deck first read 75.6 dB at ff against
@@ -167,3 +222,7 @@ from the schematic unless a line says otherwise.
 - **Half of Cc is no fault.** The planted compensation fault was first to draw four of Cc's
   eight units, but the op-amp alone still kept 65.9 deg at worst on the schematic, so half of
   Cc meets the 60 deg limit. The fault draws two of the eight.
+- **Model step 1.8 % off with the drawn array.** The model took the array's unit from a
+  schematic replica (99.97 fF) while the extracted array's is 101.5 fF, and so read Ci 0.9 %
+  low from the reference gain. The loop deck now also drives the sensor (VOUT/VEXL gives all
+  that joins INN to VOUT), and the array's unit comes from the reference gain against that.
