@@ -342,6 +342,6 @@ were then mended, and the comparator, the reference array and Ci were drawn.
      - serious
      - The comparator holds VB on 21.8 pF of MIM units inside its cell, which takes the kick
        to 5.3 mV and the trip point's shift to 0.9 mV between 50 ohm and 1 kohm.
-     - ``trim.residual_mv`` with VB through 1 kohm: residual_vb_1k_tt (4 samples at tt) and
+     - ``trim.residual_mv`` with VB through 1 kohm: residual_vb_1k_tt (3 samples at tt) and
        residual_vb_1k (ss and ff)
 

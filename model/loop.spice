@@ -62,7 +62,7 @@ alter vrh_src ac = 0
 * The sensor drive puts csens into the same loop, so VOUT/VEXL gives csens over all that joins
 * INN to VOUT. The wiring of the VRH and VEXL lines couples into INN as well but never
 * switches, so the feedback capacitance and the array's unit come from differences, taken at
-* the end of this deck: 200 pF less sensor, and code 0.
+* the end of this deck: half the sensor, and code 0.
 alter vexl_src ac = 1
 ac lin 1 1k 1k
 let sensor_gain = mag(v(vout)/v(vexl))
@@ -120,8 +120,10 @@ meas ac f_unity_rst when tloop_mag=1 fall=1
 alterparam clk_hi = 0
 alterparam clk_lo = 0
 alterparam vlevel = $fs_value
-let low_sensor = loop_sensor - 200e-12
+let low_sensor = loop_sensor/2
 set low_sensor_value = "$&low_sensor"
+let sensor_step = loop_sensor*1e12/2
+set sensor_step_value = "$&sensor_step"
 alterparam csens = $low_sensor_value
 alterparam f0 = 0
 alterparam f1 = 0
@@ -144,5 +146,5 @@ alter vexl_src ac = 1
 ac lin 1 1k 1k
 let sensor_gain_low = mag(v(vout)/v(vexl))
 echo "sensor_gain_low = $&sensor_gain_low"
-echo "sensor_step_pf = 200"
+echo "sensor_step_pf = $sensor_step_value"
 .endc

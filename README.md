@@ -18,7 +18,7 @@ cancels. At 321.3 pF and code 16 the output is 1.38 V.
 ## Block diagram
 
 ```
- VEXH VEXL        +--------- Ci 25 pF (five 5 pF MIM plates) ---+
+ VEXH VEXL        +--------- Ci 25 pF (36 MIM units) -------------+
     |  |          |                                              |
   [switches]--SDRV--||Cs (off-chip)--SIN--+--INN-[opamp]--+------+--VOUT--+--> VOUT
     |   phi1/phi2 |                        |  INP=VB       |               |
@@ -37,14 +37,19 @@ cancels. At 321.3 pF and code 16 the output is 1.38 V.
 | bias | cells/bias.spice | Constant-gm beta multiplier on res_high_po with a start-up that turns itself off, 10 uA out |
 | switches | cells/switches.spice | Non-overlap clock generator, reset NMOS switch, sensor-drive transmission gates, comparator strobe |
 | refarray | cells/refarray.spice | 4.8 pF fixed plus five binary bits of 0.1 pF MIM units (typed out by cells/refarray.py) |
-| comparator | cells/comparator.spice | StrongARM latch with a PMOS input pair and an SR output latch |
+| comparator | cells/comparator.spice | StrongARM latch with a PMOS input pair and an SR output latch, VB held on 21.8 pF of MIM units in the cell |
+| ci | cells/ci.spice | Ci, 36 MIM units of 694.5 fF in a ring of 28 dummies |
 | sar | rtl/sar.sv | TRIM synchroniser and five-decision search, synthesised by Yosys to sky130_fd_sc_hd into build/sar/sar.spice |
 
-The top level, cells/channel.spice, holds Ci and the estimated wire loads. It is not a listed
-cell, so the benches include it. Its subcircuit channel_analog holds every analog block and Ci,
-channel_core adds the SAR, and channel ties the op-amp's output to VOUT. The channel's
-configuration simulates the SAR's standard cells extracted from the kit's layouts, so the
-logic carries its junctions and wiring like the drawn blocks.
+The top level, cells/channel.spice, holds the wiring between the blocks and the estimated
+top-level wire loads. It is not a listed cell, so the benches include it. Its subcircuit
+channel_analog holds every analog block, channel_core adds the SAR, and channel ties the
+op-amp's output to VOUT. Benches that do not test the search use channel_fused, which takes
+the code from the fuse lines and loads DEC as the SAR does, because the SAR's standard cells
+are about two thirds of a channel period's run time. The trim bench's search uses
+channel_rtl, with the SAR as its RTL in a Verilator model through ngspice's d_cosim
+(rtl/sar_cosim.v). The interrupted search, the supply row and the model's step keep the SAR's
+standard cells, extracted from the kit's layouts.
 
 ## Pins
 
@@ -78,77 +83,109 @@ synchronised TRIM, so DONE falls two falling edges after TRIM.
 model/channel.py is the channel's behavioural model. It builds one period's output step from
 the charge equation, then adds the finite gain along the output swing (integrated over the
 step, with the feedback factor of the input node), slewing and the loop's exponential in
-both phases, the op-amp's offset and the reset switch's injection. It runs the trim search
-with the comparator's offset, one-sided as the logic is, and scales the output noise from
-`.noise` by the noise gain. Every parameter is printed by one of its block decks:
+both phases, the op-amp's offset and the charge that the switches leave on the input node. It
+runs the trim search with the comparator's offset, one-sided as the logic is, and scales the
+output noise from `.noise` by the noise gain. Every parameter is printed by one of its block
+decks:
 
 | Deck | Blocks | Parameters |
 |---|---|---|
-| model/gain.spice | op-amp, bias; MIM replicas | gain at nine output levels, unit and plate capacitance, VB |
-| model/slew.spice | op-amp, bias | rising and falling slew rate as a follower |
-| model/loop.spice | analog channel, phases frozen | feedback capacitance with the layout's coupling, feedback factor, loop unity-gain frequency in reset and in integration, `.noise` |
-| model/injection.spice | analog channel, clocked | op-amp offset, reset injection, phase delays |
-| model/step.spice | whole channel | the transistor step at 321.3 pF with the code that cancels 63.9 pF |
+| model/gain.spice | op-amp, bias, Ci; MIM replica of one of Ci's units | gain at nine output levels, plate capacitance, VB |
+| model/slew.spice | op-amp, bias, Ci | rising and falling slew rate as a follower |
+| model/loop.spice | analog channel, phases frozen | feedback capacitance and the array's unit (from steps of the sensor and of the code), feedback factor, loop unity-gain frequency in reset and in integration, `.noise` |
+| model/switching.spice | switches, array and Ci with the input node's own capacitance, VOUT held through 70 ohm | charge on the input node after a period with no signal, phase delays |
+| model/spread.spice | op-amp and bias as a follower at VB; replica units | op-amp offset; eight replicas each of the array's and Ci's units |
+| model/step.spice | whole channel with the SAR's cells | the transistor step at 321.3 pF with the code that cancels 63.9 pF |
+| model/code16.spice | channel without the SAR's cells | the transistor output at 63.9 pF with code 16 |
 
-The `model` bench runs the five decks at its corner through the sign-off's header and
-netlist and prints step_error_pct, the model's step against the transistors' as a share of
-the step (VOUT at the end of phi2 minus VB). The `mc` bench runs the first four at tt and draws
-1,000 channels with a fixed seed. Each draw takes the comparator's trip point (mean 2.37 mV,
-sigma 1.40 mV, from `comp_offset` over 30 samples at tt on commit f356369), the op-amp's
-offset (sigma 0.848 mV) and the injection's spread (0.003 mV) from 30 mismatch samples of
-the injection deck at tt, and each MIM unit and plate from the kit's mismatch figure for
-cap_mim_m3_1 (a sigma of 2.8 % divided by the side in um), then trims and reads the residual at 63.9 pF.
+The `model` bench runs these decks at its corner through the sign-off's header and netlist.
+It prints step_error_pct, the model's step at 321.3 pF against the transistors' as a share of
+the step (VOUT at the end of phi2 minus VB), and code16_error_mv, the model against the
+transistors at 63.9 pF with code 16, a figure that no parameter is read from. The ideal charge
+equation alone, with no term of the op-amp or the switches, is 0.32 % off the transistors'
+step at 321.3 pF, so it passes the specification's 1 % row by itself; the code-16 row is the
+one that tests the model's smaller terms.
+
+The `mc` bench draws 1,000 channels at tt with a fixed seed. It simulates the spreads it
+draws from in its own run: twelve mismatch samples, each on a seed of its own (1001 to 1012)
+through the sign-off's header with the kit's mismatch switch on, of the op-amp's offset, the
+switches' charge on the input node at 63.9 pF, the comparator's trip point (the comparator
+alone with the channel's source impedances, benches/comparator_decide.sp), and eight replicas
+each of the array's and Ci's units. Each draw then trims and reads the residual at 63.9 pF.
 `make check` runs the model's tests (tests/test_model.py).
 
 ## Comparator in the channel
 
-The comparator's strobe kicks both of its inputs. VB, fed through the board's 50 ohm, rises
-about 14 mV in the first 0.2 ns of a decision and VOUT, held by Ci, about 5 mV, so with no
-mismatch the comparator trips at VOUT 1.9 to 2.5 mV above VB, where it trips at 0.00 mV alone.
-`comp_offset` therefore measures the trip point inside channel_analog, with VOUT from the
-op-amp, VB through the board's source and the strobe from the switches. It bisects in one run,
-seven strobes a period apart, by moving VEXL in each reset phase, and reads VOUT - VB 10 ns
-before each strobe. The SAR is left out of that bench, with the code from the fuse sources
-and DEC loaded by five gates, because the SAR's cells triple a channel run's time. With no
-mismatch it agrees with the whole channel within 0.001 mV. The trip point depends on the
-bisection's path by up to 0.6 mV (with no mismatch at tt, 2.45 mV from the bench's +-5 mV
-start and 1.87 mV from a +-12 mV start), a memory of earlier strobes whose cause was not found
-(doc/failures.md).
-benches/comparator_dev.sp keeps the comparator's own deck, with its decision time.
+The comparator's strobe kicks both of its inputs. VB reaches the channel through whatever
+source the microcontroller gives that pin, so the comparator holds VB on 21.8 pF of MIM units
+inside its cell. On the schematic at tt, the kick on VB fell from 8.0 to 2.5 mV through the
+board's 50 ohm and from 29.6 to 5.3 mV through 1 kohm, and the trip point's shift between the
+two sources from 16.7 to 0.9 mV (a deck outside the project, VOUT as 67 ohm and 19 pF). The
+trim rows residual_vb_1k_tt and residual_vb_1k hold the residual with VB through 1 kohm.
+
+`comp_offset` measures the trip point inside channel_analog, with VOUT from the op-amp, VB
+through the board's source and the strobe from the switches. It bisects in one run, seven
+strobes a period apart, by moving VEXL in each reset phase, and reads VOUT - VB 10 ns before
+each strobe. `comparator_decide`, in the comparator's own configuration, finds the cell's trip
+point by bisection with the channel's source impedances and then times decisions 1 mV either
+side of it.
 
 ## Logic flow
 
 flow/run.py takes rtl/sar.sv through the stock OpenROAD flow on sky130hd (`make flow`, and
-the sign-off's `flow` bench). It times the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
-1.95 V) libraries together with a 5 % derate, repairs hold to 0.1 ns, and prints the routing
-violations, the worst setup and hold slack of the two corners, and the core area. The
-constraints (flow/sar.sdc) time DEC from CLK rising (the comparator decides within 10 ns), let
-CODE and DONE settle within 10 ns of CLK falling (phi2 gates the array's bits), bound TRIM and
-RST_N into the synchroniser without hold checks, and take FUSE as static. The flow
-synthesises its own netlist from the same RTL, so its slack belongs to that netlist, not to
-the one that rtl/sar.tcl writes for the channel.
+the sign-off's `flow` bench). It times the slow library (ss, -40 C, 1.60 V) and the fast one
+(ff, 1.95 V) at 100 C and at -40 C, where hold is worst, with a 5 % derate, repairs hold to
+0.1 ns, and prints the routing violations, the worst setup and hold slack of the three
+corners with each corner's own, and the core area. It then runs the SAR bench on the flow's
+final netlist with the kit's functional Verilog models. The constraints (flow/sar.sdc) time
+DEC from CLK rising (the comparator decides within 10 ns), let CODE and DONE settle within
+10 ns of CLK falling (phi2 gates the array's bits), bound TRIM and RST_N into the synchroniser
+without hold checks, and take FUSE as static.
+
+`make sar-tb` (the sign-off's `sar_tb`) runs the self-checking bench rtl/sar_tb.sv on the RTL
+and on the channel's gate netlist (build/sar/sar_gates.v, the same synthesis as
+build/sar/sar.spice), through rtl/sar_bench.py. Its 238 cases cover every answer, TRIM and
+RST_N interrupting each decision, changes at a falling edge's setup and recovery window, FUSE
+moving during a search, TRIM pulses shorter than a period, the clock stopped high or low, and
+a comparator model that decides on the code the array held through phi2.
 
 ## Layout
 
-The op-amp, bias and switches are drawn by one Magic script each under layout/ (`make
-layout` writes build/layout/CELL.gds, which is not committed). Each script places Magic's
-sky130 device generators and spells out its wiring, and prints the order of its matched
-groups. The pictures in doc/ are made by `make layout-png` (tools/layout_png.py).
+Every analog block is drawn by one Magic script under layout/ (`make layout` writes
+build/layout/CELL.gds, which is not committed). Each script places Magic's sky130 device
+generators, spells out its wiring with the paint helpers of layout/draw.tcl, and prints the
+order of its matched groups and a table of its supply and output junctions. The pictures in
+doc/ are made by `make layout-png` (tools/layout_png.py).
 
-| Cell | Area | Matched groups, left to right (D dummy) | Picture |
+| Cell | Area | Matched groups (D dummy) | Picture |
 |---|---|---|---|
-| opamp | 52,249 um2 (243.9 x 214.3 um) | input pair D A B B A D over D B A A B D; sinks, NMOS cascodes, PMOS cascodes and mirror each D A B B A D; M6 and M7 one row each; Cc eight 25 um MIM units | doc/layout_opamp.png |
+| opamp | 53,492 um2 (249.7 x 214.3 um) | input pair D A B B A D over D B A A B D; sinks, NMOS cascodes, PMOS cascodes and mirror each D A B B A D; M6 and M7 one row each, each in a second ring; Cc eight 25 um MIM units | doc/layout_opamp.png |
 | bias | 4,069 um2 (106.7 x 38.2 um) | NMOS row D B B B C B B A B A B A B B C B B B D (A reference, B degenerated, C output), PMOS pair D A B B A D | doc/layout_bias.png |
-| switches | 4,368 um2 (73.3 x 59.6 um) | clock generator as one row of inverters and NORs, RC delays below it, reset and drive switches at the pin end | doc/layout_switches.png |
+| switches | 4,404 um2 (73.9 x 59.6 um) | clock generator as one row of inverters and NORs, RC delays below it, reset and drive switches at the pin end | doc/layout_switches.png |
+| comparator | 23,605 um2 (184.3 x 128.1 um) | input pair D A B B A D over D B A A B D; latch pairs mirrored about the rows' axis; VB's 21.8 pF as twelve 30 um units | doc/layout_comparator.png |
+| refarray | 21,684 um2 (171.3 x 126.6 um) | 79 units in a 9 x 9 grid inside a ring of 40 dummies, each bit symmetric about the centre (bit 0 at the centre), TOP on metal4, bit switches in a row along the bottom edge | doc/layout_refarray.png |
+| ci | 27,297 um2 (171.1 x 159.5 um) | 36 units of 18.48 x 18.49 um in a 6 x 6 grid inside a ring of 28 dummies | doc/layout_ci.png |
 
-Each cell has a configuration of its own (signoff/opamp.toml, bias.toml, switches.toml) that
-holds DRC in the kit's KLayout deck and in Magic, LVS, capacitance extraction, and one row on
-the block alone on its extracted netlist: `opamp_loop` (phase margin with the channel's loads
-and feedback), `startup`, and `switch_settle` (the switches alone at 50 kHz with the
-channel's loads). In signoff/channel.toml the same three cells have their layout keys, so
-every channel bench simulates the extracted op-amp, bias and switches together, with the SAR's
-standard cells extracted from the kit's own layouts. The top level, Ci, the reference array
-and the comparator stay schematic, with the top level's wire estimates in cells/channel.spice.
+Every junction where a supply or output current changes layer is a via array for twice its
+current at ff and 85 C, against the per-cut limits of the kit's technology LEF at 90 C (0.48 mA
+a via2 or via3). The largest are the op-amp's output stage, 0.90 mA through 18 via3 on each
+riser and 0.45 mA through 6 via2 on each strap. Each script writes its table beside the GDS,
+and tests/test_vias.py counts the cuts in each GDS (tools/vias.py) and holds them to twice the
+current. Every guard ring is contacted on all four sides short of the corners and strapped to
+its rail on both sides, and the op-amp's output stage has a second ring (P+ on VSS around M7's
+well, N-well on VDDA around M6). The MIM units of Ci and the array take the generator's
+narrowest top contact, because Magic counts metal4 over capm as metal4 over metal3 and the
+full contact made both 5 % too large on extraction.
+
+Each cell has a configuration of its own (signoff/CELL.toml) that holds DRC in the kit's
+KLayout deck and in Magic, LVS, capacitance extraction, and its row on the block alone on its
+extracted netlist: `opamp_loop` (phase margin with the channel's loads and feedback),
+`startup`, `switch_settle` (the switches alone at 50 kHz with the channel's loads),
+`comparator_decide` (decision time 1 mV either side of the cell's own trip point),
+`refarray_dnl` (charge of each of the 32 codes, with TOP held at VB) and `ci_value` (Ci over
+the corner's MIM scale from a replica of its unit). In signoff/channel.toml all six cells have
+their layout keys, so every channel bench simulates every analog block extracted. The top
+level is not drawn yet, and its wire estimates stay in cells/channel.spice.
 
 ## Results
 
@@ -215,18 +252,18 @@ credit for the reset, because ngspice has no periodic noise analysis.
 
 ### Crossings
 
-The crossings configuration that `make crossings` runs was run once on the drawn blocks
-(`signoff run crossings/crossings.toml -j 2`, on the sources of commit d635849), with the
-op-amp, bias and switches extracted. It ended SIGNOFF PASS in 21 minutes:
+The crossings configuration that `make crossings` runs was run once on all six drawn blocks
+(`make crossings JOBS=2`, on the sources of commit 5eb6fe9), with every analog block
+extracted. It ended SIGNOFF PASS, its rows taking 255 s on two cores:
 
 | Crossing | function (V) | slope (mV/pF) | inl (%) | startup, worst (us) | opamp_gain (dB) |
 |---|---|---|---|---|---|
-| ff, 1.62 V, 85 C, cap low | 1.3807 | 3.9967 | 0.0074 | 0.27 | 82.9 |
-| ss, 1.62 V, 85 C, cap low | 1.3818 | 3.9970 | 0.0050 | 0.31 | 85.0 |
-| ff, 1.98 V, -40 C, cap high | 1.3839 | 3.9974 | 0.0044 | 0.11 | 115.0 |
+| ff, 1.62 V, 85 C, cap low | 1.3705 | 3.9715 | 0.0072 | 0.28 | 81.5 |
+| ss, 1.62 V, 85 C, cap low | 1.3706 | 3.9718 | 0.0039 | 0.33 | 83.6 |
+| ff, 1.98 V, -40 C, cap high | 1.3750 | 3.9778 | 0.0041 | 0.11 | 115.0 |
 
 The first cut gave INL 0.176 % at the first crossing, from the reset switch's PMOS leaking
-8.5 nA from VOUT into INN. With that PMOS removed it is 0.0074 %. The bias draws 44.4 uA at the
+8.5 nA from VOUT into INN. With that PMOS removed it is 0.0072 %. The bias draws 44.4 uA at the
 hot crossings and 25.5 uA at ff and -40 C (signoff/pending, crossing_bias_floor).
 
 ## Bench times

@@ -49,7 +49,8 @@ from the schematic unless a line says otherwise.
   mismatch the comparator trips at VOUT 1.9 to 2.5 mV above VB (its own bench: 0.00 mV). A sample
   number did not name the same comparator in both benches either, because the kit draws
   mismatch in netlist order. The bench now bisects the trip point inside the channel's analog
-  blocks, one strobe a period, and the old deck stays as benches/comparator_dev.sp. Left open: the trip point depends
+  blocks, one strobe a period (the comparator's own deck later became comparator_decide, in the
+  comparator's configuration). Left open: the trip point depends
   on the bisection's path by up to 0.6 mV, although each bracket closes to 0.2 mV. With no
   mismatch at tt it is 1.87 mV from a +-12 mV start in eight strobes and 2.45 mV from the
   bench's +-5 mV in seven, so the comparator keeps some memory of earlier strobes, whose cause
@@ -86,7 +87,8 @@ from the schematic unless a line says otherwise.
   VOUT at 1.51 V, about 3.4 mV of droop over one integration, and the loop bench's full-scale
   point sat 170 mV off its level. That PMOS never conducts at VB, where both sides of the
   switch sit in reset, and it balanced only 1.3 % of the NMOS's injected charge. It was
-  removed. The leak is now 12 pA of junction current (`switches_dev`, schematic and extracted).
+  removed. The leak is now 12 pA of junction current (a development deck of the switches,
+  schematic and extracted).
 - **INL at the fast, hot, low-supply crossing came from that leak, not from gain.** The first
   cut gave INL 0.176 % there. Raising the op-amp's gain at the top of the swing by 5.4 dB
   moved it to 0.175 %, while removing the reset PMOS brought it to 0.0087 % with the old
@@ -226,3 +228,15 @@ from the schematic unless a line says otherwise.
   schematic replica (99.97 fF) while the extracted array's is 101.5 fF, and so read Ci 0.9 %
   low from the reference gain. The loop deck now also drives the sensor (VOUT/VEXL gives all
   that joins INN to VOUT), and the array's unit comes from the reference gain against that.
+- **Model 0.57 to 0.80 mV off the transistors at 63.9 pF and code 16, against 0.5 mV**
+  (model_code16, a row of the project's own, at tt). Three attempts, each a run of the model
+  bench at tt: the switches' charge taken at 321.3 pF (0.574 mV); taken at 63.9 pF, where the
+  figure is read (0.785 mV); and with the feedback capacitance and the array's unit from
+  differences that cancel the wiring of the VRH and VEXL lines (0.799 mV). The static charge
+  balance agrees (Ci 25.16 pF, unit 101.5 fF in both ways of reading them), so the model's
+  switch charge is short of the channel's. A run outside the project of the channel without
+  the SAR's cells, at 63.9 pF with no signal (vexc 0, VRH at VB), ended its first period
+  4.10 mV above VB, an injection of 4.15 mV (104 fC), where the switching deck gives 3.36 mV
+  (85 fC). The switching deck holds VOUT through 70 ohm, while in the channel the op-amp's
+  reset loop holds INN as the reset switch turns off, which moves its channel charge towards
+  INN. Left open in signoff/pending with its best figure.
