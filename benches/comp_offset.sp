@@ -16,13 +16,8 @@ Comparator trip point in the channel, by bisection on the sensor drive
 xan vdda 0 clk fuse0 fuse1 fuse2 fuse3 fuse4 dec vb vexh vexl vrh vrl sdrv sin vout vout
 + channel_analog
 
-* DECISION LOAD
-* The SAR takes DEC into five gate inputs.
-xload1 dec 0 0 vddd vddd nc1 sky130_fd_sc_hd__inv_1
-xload2 dec 0 0 vddd vddd nc2 sky130_fd_sc_hd__inv_1
-xload3 dec 0 0 vddd vddd nc3 sky130_fd_sc_hd__inv_1
-xload4 dec 0 0 vddd vddd nc4 sky130_fd_sc_hd__inv_1
-xload5 dec 0 0 vddd vddd nc5 sky130_fd_sc_hd__inv_1
+* decision load
+xload dec vddd 0 decision_load
 
 .include mim_scale.spice
 .include cancel_code.spice

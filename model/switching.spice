@@ -5,11 +5,11 @@
 .include ../benches/mim_scale.spice
 .include ../benches/cancel_code.spice
 
-.param probe_step=10m
+.param probe_step=1
 .csparam period={tper}
 .csparam probe_volts={probe_step}
 .csparam supply_digital={vsupd}
-.option gmin=1e-15
+.option gmin=1e-15 reltol=1e-5
 
 * SWITCHES AND THE INPUT NODE
 * INN carries the sensor network, the array's and Ci's top plates and the op-amp's input pair
@@ -31,7 +31,9 @@ cw_strobe strobe 0 20f
 
 * PROBE
 * A known step through 1 pF in the middle of phi2, while INN floats and nothing switches,
-* gives the node's whole capacitance.
+* gives the node's whole capacitance. INN moves by a fraction of a millivolt in all, so the
+* deck runs at reltol 1e-5 and steps the probe by a volt: at ngspice's default the charge read
+* 6 % high and moved 4.6 fC with a halved time step.
 cprobe inn probe 1p
 vprobe_src probe 0 pwl(0 0 15u 0 15.002u {probe_step})
 

@@ -46,6 +46,7 @@ def test_rc_step_holds_under_tighter_settings(tmp_path):
     folder = run_folder(tmp_path)
     rows = convergence.compare(folder)
     assert [row[2] for row in rows] == ["v_end"]
+    assert rows[0][0] == "rc/tt"
     value, halved, tight, moved = rows[0][3:]
     assert value == pytest.approx(1 - 2.718281828 ** -3, abs=2e-3)
     assert moved < 2e-3
@@ -59,6 +60,16 @@ def test_script_writes_its_table(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(out), str(folder)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "| v_end |" in out.read_text()
+
+
+def test_included_transient_is_halved_too(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "board.spice").write_text("r1 a 0 1k\n")
+    (tmp_path / "lib" / "steps.spice").write_text('.include ../lib/board.spice\n.control\ntran 1n 1u 0 40n\n.endc\n')
+    deck = f'title\n.include "{tmp_path / "lib" / "steps.spice"}"\n.end\n'
+    halved = convergence.halve_steps(convergence.inline(deck, tmp_path))
+    assert "tran 1n 1u 0 2e-08" in halved
+    assert f'.include "{(tmp_path / "lib" / "board.spice").resolve()}"' in halved
 
 
 # BAD INPUT

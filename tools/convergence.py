@@ -43,6 +43,23 @@ def seconds(word):
     return float(match[1]) * SUFFIX.get(match[2], 1.0)
 
 
+INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
+
+
+def inline(deck, folder):
+    """The deck with each included file that holds a transient written out in place, its own
+    relative includes made absolute, so that its steps can be halved too."""
+    def expand(match):
+        path = Path(match[1]) if Path(match[1]).is_absolute() else folder / match[1]
+        if not path.is_file():
+            return match[0]
+        text = path.read_text()
+        if not re.search(r"(?im)^\s*tran\s", text):
+            return match[0]
+        return INCLUDE.sub(lambda inner: f'.include "{(path.parent / inner[1]).resolve()}"', text)
+    return INCLUDE.sub(expand, deck)
+
+
 def halve_steps(deck):
     """The deck with every transient's largest step halved, or None when it has no transient."""
     if not re.search(r"(?im)^\s*tran\s", deck):
@@ -82,6 +99,12 @@ def rerun(folder, deck_name, text):
         shutil.rmtree(scratch, ignore_errors=True)
 
 
+def run_name(folder):
+    """BENCH/RUN for a folder of a sign-off's spec/ tree, else the folder as given."""
+    parts = Path(folder).parts
+    return "/".join(parts[parts.index("spec") + 1:]) if "spec" in parts[:-1] else str(folder)
+
+
 def compare(folder):
     rows = []
     decks = sorted(folder.glob("*.sp"))
@@ -95,14 +118,14 @@ def compare(folder):
         if not base:
             raise ValueError(f"{log} printed no figure")
         text = deck.read_text()
-        halved_deck = halve_steps(text)
+        halved_deck = halve_steps(inline(text, folder))
         halved = rerun(folder, deck.name, halved_deck) if halved_deck else None
         tight = rerun(folder, deck.name, tighten_reltol(text))
         for name, value in base.items():
             if name not in tight or (halved is not None and name not in halved):
                 raise ValueError(f"{deck}: {name} is missing from a rerun")
             changes = [abs(tight[name] - value)] + ([abs(halved[name] - value)] if halved else [])
-            rows.append((f"{folder}", deck.stem, name, value, halved[name] if halved else None, tight[name],
+            rows.append((run_name(folder), deck.stem, name, value, halved[name] if halved else None, tight[name],
                          max(changes)))
     return rows
 

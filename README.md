@@ -101,10 +101,11 @@ decks:
 The `model` bench runs these decks at its corner through the sign-off's header and netlist.
 It prints step_error_pct, the model's step at 321.3 pF against the transistors' as a share of
 the step (VOUT at the end of phi2 minus VB), and code16_error_mv, the model against the
-transistors at 63.9 pF with code 16, a figure that no parameter is read from. The ideal charge
-equation alone, with no term of the op-amp or the switches, is 0.32 % off the transistors'
-step at 321.3 pF, so it passes the specification's 1 % row by itself; the code-16 row is the
-one that tests the model's smaller terms.
+transistors at 63.9 pF with code 16, a figure that no parameter is read from. The charge
+equation alone, with the capacitances that the decks read and no term of the op-amp or the
+switches, is 0.40, 0.32 and 0.43 % below the transistors' step at 321.3 pF at tt, ss and ff,
+so it passes the specification's 1 % row by itself. The code-16 row is the one that tests the
+model's smaller terms, and it is not met (signoff/pending).
 
 The `mc` bench draws 1,000 channels at tt with a fixed seed. It simulates the spreads it
 draws from in its own run: twelve mismatch samples, each on a seed of its own (1001 to 1012)
@@ -189,66 +190,83 @@ level is not drawn yet, and its wire estimates stay in cells/channel.spice.
 
 ## Results
 
-Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 86e2db1,
-in ngspice 45 with the SKY130 models. In the channel's rows the op-amp, bias and switches are
-their extracted layouts (Magic, capacitance only) and so are the SAR's standard cells (from
-the kit's layouts), while the top level with its wire estimates, Ci, the reference array and
-the comparator are schematic. The model's rows come from the model, fed by its block decks on
-the same netlists. Where a row has mismatch samples, the range or the worst of them is given.
+Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 32c218c,
+pinned to two cores, in ngspice 45 with the SKY130 models. In the channel's rows every analog
+block (op-amp, bias, switches, comparator, reference array and Ci) is its extracted layout
+(Magic, capacitance only), with the top level's wire estimates from cells/channel.spice. The
+SAR's standard cells, extracted from the kit's layouts, are in trim_gates, supply and the
+model's step; the trim bench's searches take the SAR as its RTL in d_cosim, and the other
+benches take the code from the fuse lines. The model's rows come from the model, fed by its
+block decks on the same netlists. Where a row has mismatch samples, the range or the worst of
+them is given.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3819 | 1.3808 | 1.3816 | transfer |
-| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9974 | 3.9970 | 3.9974 | transfer |
-| slope, raw | reported | 3.9974 | 4.5082 | 3.5715 | transfer |
-| inl | at most 0.2 % | 0.0024 | 0.0026 | 0.0052 | transfer |
-| residual, 8 samples | at most 20 mV | 3.2 to 8.5 | 0.2 to 7.0 | 4.5 to 8.4 | trim |
-| untrimmed (code 16), 8 samples | reported | 3.2 to 5.2 | 40.8 to 42.7 | -29.9 to -28.0 | trim |
-| residual_interrupted (own row, TRIM dropped after the first decision) | at most 20 mV | 4.06 | | | trim |
-| settle_reset | at most 0.1 % | 0.00018 | 0.00006 | 0.00036 | settling |
-| settle_integrate | at most 0.1 % | 0.0028 | 0.0021 | 0.0074 | settling |
-| phase_margin, worst of four cases | at least 60 deg | 82.3 | 77.7 | 83.1 | loop |
-| rz_gm2 | at least 1 | 39.2 | 32.9 | 43.2 | rz |
-| startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | startup |
+| function (vout_fs_norm_v) | 1.34 to 1.42 V | 1.3732 | 1.3703 | 1.3742 | transfer |
+| slope (normalised) | 3.88 to 4.12 mV/pF | 3.9752 | 3.9719 | 3.9776 | transfer |
+| slope, raw | reported | 3.9752 | 4.5086 | 3.5313 | transfer |
+| inl | at most 0.2 % | 0.0020 | 0.0025 | 0.0039 | transfer |
+| residual, 8 samples | at most 20 mV | 0.26 to 3.00 | 0.38 to 3.52 | 0.04 to 3.50 | trim |
+| untrimmed (code 16), 8 samples | reported | -1.26 to 1.04 | 36.1 to 38.4 | -33.7 to -31.4 | trim |
+| residual_interrupted (own row, TRIM dropped after the first decision) | at most 20 mV | 0.04 | | | trim_gates |
+| residual_vb_1k_tt and residual_vb_1k (own rows, VB through 1 kohm; 3 samples at tt) | at most 20 mV | 2.82 to 5.03 | 1.59 | 4.40 | trim |
+| settle_reset | at most 0.1 % | under 0.00001 | under 0.00001 | under 0.00001 | settling |
+| settle_integrate | at most 0.1 % | 0.0022 | 0.0022 | 0.0063 | settling |
+| phase_margin, worst of six cases | at least 60 deg | 82.2 | 77.7 | 83.1 | loop |
+| rz_gm2 | at least 1 | 39.2 | 32.9 | 43.1 | rz |
+| startup, worst ramp | at most 20 us | 0.21 | 0.18 | 0.06 | startup |
 | noise, 10 Hz to 25 kHz | at most 0.5 mV rms | 0.129 | | | noise |
-| supply_current | at most 1.2 mA | 0.845 | | | supply |
-| comparator_offset in the channel, sigma of 30 (mean 2.37 mV) | reported (budget 4 mV) | 1.40 | | | comp_offset |
-| model_agreement (model) | at most 1 % | 0.0024 | 0.022 | 0.0066 | model |
-| mc_yield, 1,000 draws (model; residual mean 4.36 mV, worst 10.35 mV) | at least 99 % (stretch) | 100 | | | mc |
-| opamp_gain (own stretch row) | at least 80 dB | 113.0 | 92.4 | 105.6 | gain_sweep |
-| logic_bench, failures | 0 | 0 | | | sar_tb |
+| supply_current | at most 1.2 mA | 0.846 | | | supply |
+| comparator_offset in the channel, sigma of 30 (mean -0.92 mV) | reported (budget 4 mV) | 1.20 | | | comp_offset |
+| model_agreement (model) | at most 1 % | 0.064 | 0.058 | 0.068 | model |
+| model_code16 (own row, model) | at most 0.5 mV | 0.80 | 0.39 | 0.73 | model |
+| mc_yield, 1,000 draws (model; residual mean 1.82 mV, worst 7.37 mV) | at least 99 % (stretch) | 100 | | | mc |
+| opamp_gain (own stretch row) | at least 80 dB | 113.0 | 90.8 | 105.6 | gain_sweep |
+| logic_bench, failures (RTL and the channel's netlist) | 0 | 0 | | | sar_tb |
 | logic_reset, unknown outputs | 0 | 0 | | | sar_tb |
+| logic_netlist and logic_netlist_reset (own rows, flow's final netlist) | 0 | 0 and 0 | | | flow |
 | flow_routing, violations | 0 | 0 | | | flow |
-| flow_setup, worst of slow and fast | at least 0 ns | 6.011 | | | flow |
-| flow_hold, worst of slow and fast | at least 0 ns | 0.207 | | | flow |
+| flow_setup, worst of three corners | at least 0 ns | 6.011 | | | flow |
+| flow_hold, worst of three corners (ff at -40 C) | at least 0 ns | 0.194 | | | flow |
 | area_logic, core area | reported | 1,350 um2 | | | flow |
 
-In the model bench the model's step at 321.3 pF was 1.03189, 1.16230 and 0.92162 V against
-the transistors' 1.03191, 1.16256 and 0.92168 V at tt, ss and ff. The sign-off noted that the
-operating points of comp_offset and noise converged only by ngspice's transient fallback. In
-comp_offset the comparator is then reset by its strobe for 10 us before its first decision.
+The settling bench prints seven digits, and the reset phase's end agreed with the stretched
+reset to all of them at every corner. The channel ended SIGNOFF OPEN: every row of the
+specification is met, and one row of the project's own, model_code16, is missed after three
+attempts and stands in signoff/pending. The model's step at 321.3 pF was 1.02252, 1.15747 and
+0.90867 V against the transistors' 1.02317, 1.15814 and 0.90928 V at tt, ss and ff. At 63.9 pF
+with code 16 the model gave -0.84, 36.93 and -33.20 mV against the transistors' -0.04, 37.33
+and -32.48 mV. The mc bench's own spreads over its twelve samples were an op-amp offset sigma
+of 1.28 mV, a comparator trip point of -0.29 mV mean and 1.46 mV sigma, a reset charge sigma
+of 0.07 fC, and unit sigmas of 0.064 % (array) and 0.025 % (Ci). The sign-off noted that the
+operating point of comp_offset converged only by ngspice's transient fallback; the comparator
+is then reset by its strobe for 10 us before its first decision.
 
 The drawn blocks' own configurations, on their extracted netlists alone, in the same run:
 
 | Configuration | Row | Limit | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|---|
-| opamp | opamp_loop phase margin, worst of four cases | at least 60 deg | 82.4 | 78.8 | 83.0 | SIGNOFF PASS |
-| bias | startup, worst ramp | at most 20 us | 0.20 | 0.23 | 0.05 | SIGNOFF PASS |
-| switches | switch_settle error | at most 0.1 % | 0.0024 | 0.0003 | 0.0021 | SIGNOFF PASS |
+| opamp | opamp_loop phase margin, worst of six cases | at least 60 deg | 82.4 | 78.8 | 83.0 | SIGNOFF PASS |
+| bias | startup, worst ramp | at most 20 us | 0.21 | 0.18 | 0.06 | SIGNOFF PASS |
+| switches | switch_settle error | at most 0.1 % | 0.00028 | 0.00013 | 0.00044 | SIGNOFF PASS |
+| comparator | comparator_decide, worst of +1 and -1 mV | at most 10 ns | 3.86 | 9.49 | 2.82 | SIGNOFF PASS |
+| refarray | refarray_dnl | at most 0.25 LSB | 0.010 | 0.010 | 0.005 | SIGNOFF PASS |
+| ci | ci_value, normalised | 24.75 to 25.25 pF | 25.140 | 25.159 | 25.125 | SIGNOFF PASS |
 
-The channel ended SIGNOFF PASS, with every row met and five planted faults caught across the
-configurations:
+Six planted faults were caught across the configurations:
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | start-up kick device removed from the bias's schematic and layout script (tests/faults/no_startup.patch) | bias, channel | startup: no start-up time printed |
-| Ci drawn 10 % large (ci_oversize.patch) | channel | function_tt |
+| every Ci unit drawn 10 % large in its schematic and layout script (ci_oversize.patch) | channel | function_tt |
 | decision's sense inverted in rtl/sar.sv (sar_decision_inverted.patch) | channel | logic_bench |
 | one input-pair unit of the op-amp wired to the other side (opamp_input_unit_swapped.patch) | opamp | LVS |
 | Cc drawn as two of its eight units (opamp_cc_two_units.patch), which moves the model's loop bandwidth and slew rate | opamp | phase_margin in reset |
+| bit 4's bottom-plate line of the reference array run under TOP's metal4 strap, about 35 fF into the summing node (refarray_bitline_under_top.patch) | refarray | dnl (0.30 to 0.41 LSB) |
 
 The noise figure is an estimate from `.noise` with the integrator frozen in phi2 and no
-credit for the reset, because ngspice has no periodic noise analysis.
+credit for the reset, because ngspice has no periodic noise analysis. doc/convergence.md
+shows each channel bench's figures at tt with a halved time step and with reltol 1e-4.
 
 ### Crossings
 
@@ -269,39 +287,39 @@ hot crossings and 25.5 uA at ff and -40 C (signoff/pending, crossing_bias_floor)
 ## Bench times
 
 CI prints each bench's wall time, read from the run folders by tools/bench_times.py. A
-whole-channel period takes about 20 s of one core with the op-amp, bias and switches
-extracted (Magic extracts every finger, 271 devices in the op-amp against 27), and the SAR's
-standard cells take about two thirds of it, which is why comp_offset leaves the SAR out. The
-trim bench steps at 100 ns. The table gives the wall times that `.ci/run` printed on a clean
-clone of commit 86e2db1, on 8 cores with one ngspice thread a run:
+channel period takes about 11 s of one core with every analog block extracted and without
+the SAR's standard cells, which would triple it; trim_gates keeps them for its ten periods.
+The table gives the wall times that `.ci/run` printed on a clean clone of commit 32c218c,
+pinned to two cores (`taskset -c 0,1`) with one ngspice thread a run:
 
 | Bench | Runs | Total s | Longest run s |
 |---|---|---|---|
-| trim | 25 (8 samples at 3 corners, one interrupted search) | 6131 | 275 |
-| comp_offset | 30 | 1235 | 49 |
-| transfer | 3 | 661 | 233 |
-| settling | 3 | 482 | 164 |
-| loop | 12 | 464 | 100 |
-| model | 3 | 185 | 70 |
-| supply | 1 | 97 | 97 |
-| rz | 3 | 80 | 46 |
-| noise | 1 | 70 | 70 |
-| flow | 1 | 57 | 57 |
-| gain_sweep | 3 | 35 | 17 |
-| mc | 1 | 26 | 26 |
-| startup | 6 | 11 | 2 |
-| sar_tb | 1 | under 1 | under 1 |
+| trim | 29 (8 samples at 3 corners, 3 samples and 2 corners with VB through 1 kohm) | 3350 | 164 |
+| comp_offset | 30 | 1664 | 82 |
+| trim_gates | 1 | 394 | 394 |
+| transfer | 3 | 248 | 96 |
+| model | 3 | 245 | 92 |
+| settling | 3 | 220 | 79 |
+| mc | 1 | 143 | 143 |
+| supply | 1 | 125 | 125 |
+| flow | 1 | 79 | 79 |
+| loop | 12 | 75 | 12 |
+| gain_sweep | 3 | 30 | 13 |
+| rz | 3 | 11 | 4 |
+| startup | 6 | 8 | 1 |
+| noise | 1 | 3 | 3 |
+| sar_tb | 1 | 1 | 1 |
 
-The channel's sign-off took 1549 s, of which the planted faults took 138 s. Its last few
-minutes ran the interrupted search alone, the longest run, which the sign-off starts last.
-The bias's, op-amp's and switches' configurations took 8, 26 and 14 s. The whole CI job took
-28.0 minutes (1679 s) against an aim of 30, with the main job (the transfer bench at tt)
-running beside the sign-off.
+The channel's sign-off took 3434 s, of which the planted faults took 119 s. The other
+configurations took 28 s (bias), 4 s (ci), 23 s (comparator), 65 s (opamp), 152 s (refarray)
+and 30 s (switches). The whole CI job took 64.0 minutes (3841 s) of the 75 that a two-core
+machine allows it, with the main job (the transfer bench at tt) running beside the sign-off.
 
 ## Use
 
-The first command installs what the project uses, builds the SAR netlist, the gm/ID tables
-and the three layouts, and runs the main job (the transfer bench at tt). The second runs the
+The first command installs what the project uses, builds the SAR netlists and its Verilator
+model, the gm/ID tables and the six layouts, and runs the main job (the transfer bench at
+tt). The second runs the
 project's tests:
 
     make setup
@@ -309,22 +327,24 @@ project's tests:
 
 `make signoff` runs every configuration in signoff/. The project needs `signoff`, its
 sign-off command, on the PATH together with ngspice, Magic, Yosys, Icarus Verilog and
-OpenROAD, with the OpenROAD flow scripts under FLOW_HOME; tools/install.sh adds pytest,
-klayout and matplotlib for Python. Only a
+OpenROAD, with the OpenROAD flow scripts under FLOW_HOME; tools/install.sh adds Verilator and
+a C++ compiler from Debian's packages where they are missing, and pytest, klayout and
+matplotlib for Python. Only a
 run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
 every failed item stands in signoff/pending, which CI prints.
 
 | Target | What it does |
 |---|---|
-| `make all` | builds the SAR netlist, the gm/ID tables and the layouts |
+| `make all` | builds the SAR netlists and its Verilator model, the gm/ID tables and the layouts |
 | `make transfer` | the main job, the transfer bench at tt |
 | `make check` | the tests under tests/ |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make sar-tb` | the self-checking SAR bench in Icarus |
+| `make sar-tb` | the self-checking SAR bench in Icarus, on the RTL and the channel's gate netlist |
 | `make flow` | the SAR through the stock OpenROAD flow, into build/flow |
 | `make datasheet-plots` | the datasheet's plots in doc/, from the channel's last sign-off run |
 | `make layout`, `make layout-png` | the GDS of the drawn cells, and their pictures in doc/ |
 | `make crossings` | the crossings outside CI (crossings/crossings.toml) |
+| `make convergence` | the channel's decks that read VOUT from the last sign-off run, again with a halved time step and with reltol 1e-4, into build/convergence.md |
 | `make pending` | prints signoff/pending |
 
 ## Documents
@@ -332,5 +352,7 @@ every failed item stands in signoff/pending, which CI prints.
 - doc/design_review.rst holds the review of the plan, with the test or run that covers each
   finding.
 - doc/failures.md holds each design failure met so far, with its cause and fix.
+- doc/convergence.md shows each channel bench's figures at tt converged, with a halved time
+  step and with reltol 1e-4 beside CI's own settings.
 - doc/datasheet.md is the channel's datasheet, with its characteristics, plots, layouts and
   the production trim.
