@@ -190,7 +190,7 @@ level is not drawn yet, and its wire estimates stay in cells/channel.spice.
 
 ## Results
 
-Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 32c218c,
+Every figure below is from the CI run (`bash .ci/run`) on a clean clone of commit 34ec0f7,
 pinned to two cores, in ngspice 45 with the SKY130 models. In the channel's rows every analog
 block (op-amp, bias, switches, comparator, reference array and Ci) is its extracted layout
 (Magic, capacitance only), with the top level's wire estimates from cells/channel.spice. The
@@ -218,8 +218,8 @@ them is given.
 | noise, 10 Hz to 25 kHz | at most 0.5 mV rms | 0.129 | | | noise |
 | supply_current | at most 1.2 mA | 0.846 | | | supply |
 | comparator_offset in the channel, sigma of 30 (mean -0.92 mV) | reported (budget 4 mV) | 1.20 | | | comp_offset |
-| model_agreement (model) | at most 1 % | 0.064 | 0.058 | 0.068 | model |
-| model_code16 (own row, model) | at most 0.5 mV | 0.80 | 0.39 | 0.73 | model |
+| model_agreement (model) | at most 1 % | 0.085 | 0.071 | 0.098 | model |
+| model_code16 (own row, model) | at most 0.5 mV | 0.81 | 0.40 | 0.74 | model |
 | mc_yield, 1,000 draws (model; residual mean 1.82 mV, worst 7.37 mV) | at least 99 % (stretch) | 100 | | | mc |
 | opamp_gain (own stretch row) | at least 80 dB | 113.0 | 90.8 | 105.6 | gain_sweep |
 | logic_bench, failures (RTL and the channel's netlist) | 0 | 0 | | | sar_tb |
@@ -233,12 +233,12 @@ them is given.
 The settling bench prints seven digits, and the reset phase's end agreed with the stretched
 reset to all of them at every corner. The channel ended SIGNOFF OPEN: every row of the
 specification is met, and one row of the project's own, model_code16, is missed after three
-attempts and stands in signoff/pending. The model's step at 321.3 pF was 1.02252, 1.15747 and
-0.90867 V against the transistors' 1.02317, 1.15814 and 0.90928 V at tt, ss and ff. At 63.9 pF
-with code 16 the model gave -0.84, 36.93 and -33.20 mV against the transistors' -0.04, 37.33
+attempts and stands in signoff/pending. The model's step at 321.3 pF was 1.02230, 1.15731 and
+0.90839 V against the transistors' 1.02317, 1.15814 and 0.90928 V at tt, ss and ff. At 63.9 pF
+with code 16 the model gave -0.85, 36.93 and -33.22 mV against the transistors' -0.04, 37.33
 and -32.48 mV. The mc bench's own spreads over its twelve samples were an op-amp offset sigma
 of 1.28 mV, a comparator trip point of -0.29 mV mean and 1.46 mV sigma, a reset charge sigma
-of 0.07 fC, and unit sigmas of 0.064 % (array) and 0.025 % (Ci). The sign-off noted that the
+of 0.06 fC, and unit sigmas of 0.064 % (array) and 0.025 % (Ci). The sign-off noted that the
 operating point of comp_offset converged only by ngspice's transient fallback; the comparator
 is then reset by its strobe for 10 us before its first decision.
 
@@ -289,30 +289,30 @@ hot crossings and 25.5 uA at ff and -40 C (signoff/pending, crossing_bias_floor)
 CI prints each bench's wall time, read from the run folders by tools/bench_times.py. A
 channel period takes about 11 s of one core with every analog block extracted and without
 the SAR's standard cells, which would triple it; trim_gates keeps them for its ten periods.
-The table gives the wall times that `.ci/run` printed on a clean clone of commit 32c218c,
+The table gives the wall times that `.ci/run` printed on a clean clone of commit 34ec0f7,
 pinned to two cores (`taskset -c 0,1`) with one ngspice thread a run:
 
 | Bench | Runs | Total s | Longest run s |
 |---|---|---|---|
-| trim | 29 (8 samples at 3 corners, 3 samples and 2 corners with VB through 1 kohm) | 3350 | 164 |
-| comp_offset | 30 | 1664 | 82 |
-| trim_gates | 1 | 394 | 394 |
-| transfer | 3 | 248 | 96 |
-| model | 3 | 245 | 92 |
-| settling | 3 | 220 | 79 |
-| mc | 1 | 143 | 143 |
-| supply | 1 | 125 | 125 |
-| flow | 1 | 79 | 79 |
-| loop | 12 | 75 | 12 |
-| gain_sweep | 3 | 30 | 13 |
-| rz | 3 | 11 | 4 |
-| startup | 6 | 8 | 1 |
-| noise | 1 | 3 | 3 |
-| sar_tb | 1 | 1 | 1 |
+| trim | 29 (8 samples at 3 corners, 3 samples and 2 corners with VB through 1 kohm) | 3554 | 155 |
+| comp_offset | 30 | 1600 | 68 |
+| trim_gates | 1 | 327 | 327 |
+| model | 3 | 242 | 88 |
+| settling | 3 | 234 | 82 |
+| transfer | 3 | 197 | 74 |
+| mc | 1 | 192 | 192 |
+| supply | 1 | 94 | 94 |
+| loop | 12 | 82 | 13 |
+| flow | 1 | 64 | 64 |
+| gain_sweep | 3 | 33 | 15 |
+| rz | 3 | 18 | 7 |
+| startup | 6 | 10 | 2 |
+| noise | 1 | 4 | 4 |
+| sar_tb | 1 | under 1 | under 1 |
 
-The channel's sign-off took 3434 s, of which the planted faults took 119 s. The other
-configurations took 28 s (bias), 4 s (ci), 23 s (comparator), 65 s (opamp), 152 s (refarray)
-and 30 s (switches). The whole CI job took 64.0 minutes (3841 s) of the 75 that a two-core
+The channel's sign-off took 3470 s, of which the planted faults took 97 s. The other
+configurations took 29 s (bias), 5 s (ci), 24 s (comparator), 64 s (opamp), 142 s (refarray)
+and 26 s (switches). The whole CI job took 64.3 minutes (3857 s) of the 75 that a two-core
 machine allows it, with the main job (the transfer bench at tt) running beside the sign-off.
 
 ## Use

@@ -73,7 +73,7 @@ The characteristics below are given at three corners:
 ## Electrical characteristics
 
 We take every figure in this table from the CI run (`bash .ci/run`) on a clean clone of
-commit 32c218c, pinned to two cores, in ngspice 45 with the SKY130 models. The bench named in
+commit 34ec0f7, pinned to two cores, in ngspice 45 with the SKY130 models. The bench named in
 each row is a testbench of the channel's sign-off configuration, or of a block's own where the
 row names the block. The source column reads as follows:
 
@@ -112,8 +112,8 @@ the minimum and maximum are taken over all samples.
 | Reference array DNL, alone | 32 codes | 0.005 | 0.010 | 0.010 | LSB | at most 0.25 | extracted | refarray_dnl |
 | Ci over the corner's MIM scale, alone | | 25.125 | 25.140 | 25.159 | pF | 24.75 to 25.25 | extracted | ci_value |
 | Op-amp DC gain, least over the output swing | VB to full scale plus 30 mV | 90.8 | 113.0 | 113.0 | dB | at least 80 (stretch) | extracted | gain_sweep |
-| Model against transistors, output step | 321.3 pF | 0.058 | 0.064 | 0.068 | % of step | at most 1 | model | model |
-| Model against transistors, untrimmed output | 63.9 pF, code 16 | 0.39 | 0.80 | 0.80 | mV | at most 0.5 (not met) | model | model |
+| Model against transistors, output step | 321.3 pF | 0.071 | 0.085 | 0.098 | % of step | at most 1 | model | model |
+| Model against transistors, untrimmed output | 63.9 pF, code 16 | 0.40 | 0.81 | 0.81 | mV | at most 0.5 (not met) | model | model |
 | Trim yield, 1,000 Monte Carlo draws | residual within 20 mV | | 100 | | % | at least 99 (stretch) | model | mc |
 | SAR bench failures and unknown outputs after reset | RTL, channel's netlist, flow's netlist | | 0 and 0 | | | 0 | RTL and gates | sar_tb, flow |
 | SAR routing violations, worst setup and hold slack | stock flow, slow, fast and cold fast corners, 5 % derate | | 0, 6.01 ns, 0.19 ns | | | 0, at least 0, at least 0 | flow | flow |
@@ -143,7 +143,7 @@ PASS, and its worst INL was 0.0072 % at ff, 1.62 V, 85 C with cap low.
 ## Plots
 
 The plots are generated files, drawn by `tools/datasheet_plots.py` (`make datasheet-plots`)
-from the runs that the CI run of commit 32c218c left in its clean clone under
+from the runs that the CI run of commit 34ec0f7 left in its clean clone under
 build/signoff/channel/spec, with every analog block extracted, as in the table. Each PNG
 names the run folders it came from in its metadata.
 
@@ -173,7 +173,7 @@ about 25 ns after that, so VOUT is held while the comparator decides.
 
 Every analog block is drawn, each by its own Magic script. The top level is not drawn yet, so
 we give no total area for the macro; the blocks and the SAR's core add up to 135,900 um2. The
-areas below are the bounding boxes that the sign-off measured in the CI run of 32c218c, and
+areas below are the bounding boxes that the sign-off measured in the CI run of 34ec0f7, and
 the SAR's core area after the stock OpenROAD flow in the same run.
 
 | Cell | Area | Size | Picture |
@@ -227,7 +227,7 @@ signoff/pending holds two items, neither a limit of the specification:
 
 - At ff and -40 C the bias draws 25.5 uA (extracted, startup bench), under the plan's 30 to
   50 uA.
-- The model's output at 63.9 pF with code 16 is 0.80, 0.39 and 0.73 mV off the transistors'
+- The model's output at 63.9 pF with code 16 is 0.81, 0.40 and 0.74 mV off the transistors'
   at tt, ss and ff, against the project's own row of 0.5 mV.
 
 The comparator's dependence on the bisection's path (about 0.6 mV, found before the

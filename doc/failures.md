@@ -228,8 +228,14 @@ from the schematic unless a line says otherwise.
   schematic replica (99.97 fF) while the extracted array's is 101.5 fF, and so read Ci 0.9 %
   low from the reference gain. The loop deck now also drives the sensor (VOUT/VEXL gives all
   that joins INN to VOUT), and the array's unit comes from the reference gain against that.
+- **The switches' charge did not converge at ngspice's default tolerances.** INN moves by a
+  fraction of a millivolt in all, and the node's capacitance was read from a 27 uV probe
+  step, so at 321.3 pF the charge read -89.9 fC at CI's settings, -85.9 fC with a halved step
+  and -85.3 fC with reltol 1e-4. The deck now runs at reltol 1e-5 with a one-volt probe step
+  and reads -84.45 fC, unmoved by either tighter setting (doc/convergence.md).
 - **Model 0.57 to 0.80 mV off the transistors at 63.9 pF and code 16, against 0.5 mV**
-  (model_code16, a row of the project's own, at tt). Three attempts, each a run of the model
+  (model_code16, a row of the project's own, at tt; 0.81, 0.40 and 0.74 mV at tt, ss and ff in
+  the clean-clone CI of 34ec0f7). Three attempts, each a run of the model
   bench at tt: the switches' charge taken at 321.3 pF (0.574 mV); taken at 63.9 pF, where the
   figure is read (0.785 mV); and with the feedback capacitance and the array's unit from
   differences that cancel the wiring of the VRH and VEXL lines (0.799 mV). The static charge
