@@ -403,6 +403,20 @@ plain [list [list xrep_n $nmos 12.8 4 2 cascode_foot cascode_n cascode_n]] VSS $
 # just above the strip. The ring's short ends are contacted over their whole length, so that
 # each takes a via1 clear of the right end's track, and a metal2 loop below the strip joins
 # them to the VSS spine.
+# a second ring's two ties: its left side to the rail's spine on metal4 beside the device,
+# its right side to the rail's far riser on metal2 at far_y
+proc outer_ring_ties {name ring net far_x far_y} {
+    set left [expr {[lindex $ring 0] + 0.3}]
+    set y [field $name cy]
+    stack $left $y metal1 metal4
+    hwire metal4 [expr {[spine_x $net] - 0.3}] $left $y 0.6
+    square via3 [spine_x $net] $y 0.32
+    set right [expr {[lindex $ring 2] - 0.3}]
+    square via1 $right $far_y 0.26
+    hwire metal2 [expr {$right - 0.13}] [expr {$far_x + 0.3}] $far_y 0.4
+    square via2 $far_x $far_y 0.28
+}
+
 proc resistor {name length y left_net right_net} {
     global leftmost
     box values 0 0 0 0
@@ -482,16 +496,8 @@ hwire metal4 [expr {[spine_x load_gate] - 0.3}] $stack_x $load_y 0.6
 square via3 [spine_x load_gate] $load_y 0.32
 
 tap_ring p {*}$m7_ring
-set m7_tie_left [expr {[lindex $m7_ring 0] + 0.3}]
-set m7_tie_y [field xm7 cy]
-stack $m7_tie_left $m7_tie_y metal1 metal4
-hwire metal4 [expr {[spine_x VSS] - 0.3}] $m7_tie_left $m7_tie_y 0.6
-square via3 [spine_x VSS] $m7_tie_y 0.32
-set m7_tie_right [expr {[lindex $m7_ring 2] - 0.3}]
 set m7_far_y [expr {[field xm7 top] + 0.6}]
-square via1 $m7_tie_right $m7_far_y 0.26
-hwire metal2 [expr {$m7_tie_right - 0.13}] [expr {$far_vss_x + 0.3}] $m7_far_y 0.4
-square via2 $far_vss_x $m7_far_y 0.28
+outer_ring_ties xm7 $m7_ring VSS $far_vss_x $m7_far_y
 
 # Cc units
 # Bottom plates (OUT) share one metal3 sheet that reaches the output riser. Top plates (comp)
@@ -537,16 +543,8 @@ hwire metal4 [expr {[spine_x stage1] - 0.3}] $stack_x $stage1_y 0.6
 square via3 [spine_x stage1] $stage1_y 0.32
 
 tap_ring n {*}$m6_ring
-set m6_tie_left [expr {[lindex $m6_ring 0] + 0.3}]
-set m6_tie_y [field xm6 cy]
-stack $m6_tie_left $m6_tie_y metal1 metal4
-hwire metal4 [expr {[spine_x VDDA] - 0.3}] $m6_tie_left $m6_tie_y 0.6
-square via3 [spine_x VDDA] $m6_tie_y 0.32
-set m6_tie_right [expr {[lindex $m6_ring 2] - 0.3}]
 set m6_far_y [expr {[field xm6 bottom] - 0.6}]
-square via1 $m6_tie_right $m6_far_y 0.26
-hwire metal2 [expr {$m6_tie_right - 0.13}] [expr {$far_vdda_x + 0.3}] $m6_far_y 0.4
-square via2 $far_vdda_x $m6_far_y 0.28
+outer_ring_ties xm6 $m6_ring VDDA $far_vdda_x $m6_far_y
 
 # Rz, a straight strip from stage1 up to the comp strap. Its ring's sides are joined by a
 # metal2 loop over its top, and its left side reaches the VSS spine on metal4.

@@ -97,7 +97,7 @@ def show_parameters(p):
     for field in channel.SOURCES:
         show(field, getattr(p, field))
     show("coupling_ff", 1000 * channel.coupling_pf(p))
-    show("injection_mv", -p.reset_charge_fc / channel.feedback_pf(p))
+    show("injection_mv", 1000 * channel.injection_v(p))
     show("gain_min_db", 20 * math.log10(min(p.gains)))
     show("gain_max_db", 20 * math.log10(max(p.gains)))
 

@@ -2,6 +2,7 @@ import dataclasses
 import math
 import random
 import re
+import statistics
 
 # BOARD AND ARRAY
 REFERENCE_STEP_V = 1.0         # VRH - VRL on the board
@@ -40,8 +41,8 @@ SOURCES = {
     "phi1_delay_us": ("switching", "phi1_delay_us"),
     "phi1_fall_us": ("switching", "phi1_fall_us"),
 }
-POSITIVE = {"vb_v", "plate_pf", "sensor_gain", "sensor_gain_low", "sensor_step_pf", "reference_gain_code0", "slew_rise_v_per_us", "slew_fall_v_per_us", "loop_sensor_pf",
-            "reference_gain", "beta", "unity_integrate_hz", "unity_reset_hz", "noise_mv", "phi2_delay_us", "phi1_delay_us",
+POSITIVE = {"vb_v", "plate_pf", "sensor_gain", "sensor_gain_low", "sensor_step_pf", "reference_gain_code0",
+            "slew_rise_v_per_us", "slew_fall_v_per_us", "loop_sensor_pf", "reference_gain", "beta", "unity_integrate_hz", "unity_reset_hz", "noise_mv", "phi2_delay_us", "phi1_delay_us",
             "phi1_fall_us"}
 
 
@@ -172,6 +173,11 @@ def feedback_pf(p, array=NOMINAL):
     return p.plate_pf * sum(array.plates) + coupling_pf(p)
 
 
+def injection_v(p, array=NOMINAL):
+    """The switches' charge on the input node, moved onto the feedback capacitance."""
+    return -p.reset_charge_fc / feedback_pf(p, array) / 1000
+
+
 def node_pf(p, sensor_pf):
     """Input node besides Ci: the sensor plus what the loop deck's feedback factor leaves over."""
     others = feedback_pf(p) * (1 / p.beta - 1) - p.loop_sensor_pf
@@ -266,7 +272,7 @@ def output_step(p, sensor_pf, code, previous_v=0.0, array=NOMINAL):
     beta = feedback_factor(p, sensor_pf, array)
     charge = (p.vexc_v * sensor_pf - REFERENCE_STEP_V * reference_pf(p, code, array)) / ci
     offset = p.offset_mv / 1000
-    injection = -p.reset_charge_fc / ci / 1000
+    injection = injection_v(p, array)
 
     # reset
     left = settling_left(previous_v - offset, p.slew_fall_v_per_us, reset_tau_us(p), reset_us(p))
@@ -341,8 +347,7 @@ def spread_of(values, what):
     """Mean and sample standard deviation of at least two finite values."""
     if len(values) < 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise ModelError(f"{what}: need at least two finite samples, got {values!r}")
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return statistics.fmean(values), statistics.stdev(values)
 
 
 def spreads_from(samples):
