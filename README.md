@@ -58,7 +58,7 @@ standard cells, extracted from the kit's layouts.
 | VDDA, VDDD | supply | 1.62 to 1.98 V | analog and logic supplies |
 | VSS | ground | 0 V | |
 | CLK | in | VDDD | 50 kHz clock, high in reset |
-| RST_N | in | VDDD | restarts the search |
+| RST_N | in | VDDD | restarts the search. Hold RST_N low while the supplies come up; otherwise the first output after power-up is not valid. |
 | TRIM | in | VDDD | 1 runs the search, 0 takes the code from FUSE; synchronised on two falling edges |
 | FUSE[4:0] | in | VDDD | programmed code |
 | CODE[4:0], DONE | out | VDDD | search result for fuse programming; DONE falls with TRIM |
@@ -66,7 +66,7 @@ standard cells, extracted from the kit's layouts.
 | VEXH, VEXL | in | 0.45 V, 0.35 V | sensor drive levels |
 | VRH, VRL | in | 1.35 V, 0.35 V | reference step levels |
 | SDRV, SIN | out, in | | sensor drive and sense plates |
-| VOUT | out | 0.35 to 1.56 V | output, sampled at the end of phi2 |
+| VOUT | out | 0.35 to 1.56 V | output, sampled at the end of phi2, before CLK rises |
 
 ## Trim search
 
@@ -264,9 +264,11 @@ Six planted faults were caught across the configurations:
 | Cc drawn as two of its eight units (opamp_cc_two_units.patch), which moves the model's loop bandwidth and slew rate | opamp | phase_margin in reset |
 | bit 4's bottom-plate line of the reference array run under TOP's metal4 strap, about 35 fF into the summing node (refarray_bitline_under_top.patch) | refarray | dnl (0.30 to 0.41 LSB) |
 
-The noise figure is an estimate from `.noise` with the integrator frozen in phi2 and no
-credit for the reset, because ngspice has no periodic noise analysis. doc/convergence.md
-shows each channel bench's figures at tt with a halved time step and with reltol 1e-4.
+The noise figure is an estimate from `.noise` with the integrator frozen in phi2. It covers
+the integration phase alone. The op-amp's wideband noise that the reset switch samples onto
+the input node is not in it, so it is not a bound on the noise of one VOUT sample.
+doc/convergence.md shows each channel bench's figures at tt with a halved time step and with
+reltol 1e-4.
 
 ### Crossings
 

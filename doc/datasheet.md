@@ -9,7 +9,8 @@ and the code is then held through the FUSE pins.
 
 Every 50 kHz clock period the integrator is reset with CLK high (phi1), then the sensor drive
 falls by 0.1 V while the selected reference bits rise by 1.0 V (phi2). The output is valid at
-the end of phi2:
+the end of phi2, before CLK rises. The comparator's strobe on the rising edge moves VOUT before
+phi2 ends, and every figure below is read 10 ns before CLK rises.
 
     VOUT = VB + (0.1 V * Cs - 1.0 V * Cref) / Ci,   Cref = 4.8 pF + code * 0.1 pF
 
@@ -39,7 +40,7 @@ One code step is 1 pF of sensor, or 4 mV at the output. At 321.3 pF and code 16 
 | VDDA, VDDD | supply | 1.62 to 1.98 V | analog and logic supplies, at the same level |
 | VSS | ground | 0 V | single ground and substrate |
 | CLK | in | VDDD | 50 kHz clock, 50 % duty, high in reset |
-| RST_N | in | VDDD | low restarts the search |
+| RST_N | in | VDDD | low restarts the search. Hold RST_N low while the supplies come up; otherwise the first output after power-up is not valid. |
 | TRIM | in | VDDD | high runs the search, low takes the code from FUSE[4:0] |
 | FUSE[4:0] | in | VDDD | programmed code |
 | CODE[4:0] | out | VDDD | search result, for fuse programming |
@@ -49,7 +50,7 @@ One code step is 1 pF of sensor, or 4 mV at the output. At 321.3 pF and code 16 
 | VRH, VRL | in | 1.35 V, 0.35 V | reference step levels |
 | SDRV | out | VEXL to VEXH | sensor drive plate |
 | SIN | in | VB | sensor sense plate, virtual ground |
-| VOUT | out | 0.35 to 1.56 V | output, sampled at the end of phi2 |
+| VOUT | out | 0.35 to 1.56 V | output, sampled at the end of phi2, before CLK rises |
 
 TRIM and the release of RST_N are synchronised by two flip-flops on the falling edge of CLK.
 
@@ -121,8 +122,9 @@ the minimum and maximum are taken over all samples.
 Note these points about the table:
 
 - The noise figure is an estimate from `.noise` with the integrator frozen in phi2 at full
-  scale, 10 Hz to 25.1 kHz. ngspice has no periodic noise analysis, so no credit is taken for
-  the reset.
+  scale, 10 Hz to 25.1 kHz. It covers the integration phase alone. The op-amp's wideband noise
+  that the reset switch samples onto the input node is not in it, so it is not a bound on the
+  noise of one VOUT sample.
 - The comparator holds VB on 21.8 pF inside its cell, so its kickback no longer moves the trip
   point with VB's source: the residual with VB through 1 kohm stays within 5.1 mV.
 - The Monte Carlo draws from spreads that the mc bench simulates in its own run over twelve
